@@ -1,0 +1,87 @@
+"""The whole converter with its sequencer, as a bench deck."""
+
+from .deck import ROOT, header_lines, sequencer_model
+
+CLOCK_HZ = 65e6
+PERIOD = 1 / CLOCK_HZ
+CYCLES = 13
+CONVERSION = CYCLES * PERIOD
+FIRST_EDGE = 1e-9 + 50e-12
+RESET_RELEASE = 20e-9
+# the first conversion starts at the second rising edge after reset
+FIRST_START = FIRST_EDGE + 2 * PERIOD
+BIAS_CURRENT = 2e-6
+
+DATA_BITS = [f"d{bit}" for bit in range(9, -1, -1)]
+
+
+def conversion_start(index):
+    return FIRST_START + index * CONVERSION
+
+
+def level(bit):
+    return "{vdd}" if bit else "0"
+
+
+def converter_lines(corner, vinp, vinn, ctrim=16, btrim=3, test_mode=0):
+    """Deck lines of the converter, its sequencer and the bench around it.
+
+    vinp and vinn are the source specifications of the two input generators,
+    each of which feeds its pin through 50 ohm with 5 pF at the pin.
+    """
+    lines = [f"* converter at {corner.name}"]
+    lines += header_lines(corner)
+    lines += [
+        f".include {ROOT}/spice/adc.spice",
+        f".include {ROOT}/benches/sequencer.spice",
+        sequencer_model(),
+        "",
+        "* supply, reference and bias",
+        "vdd vdd 0 {vdd}",
+        "vref vrefp_source 0 {vrefp}",
+        "rref vrefp_source vrefp 10",
+        "cref vrefp 0 100p",
+        f"ibias vdd ibias {BIAS_CURRENT:g}",
+        "",
+        "* inputs through the source impedance",
+        f"vinp inp_source 0 {vinp}",
+        "rinp inp_source vinp 50",
+        "cinp vinp 0 5p",
+        f"vinn inn_source 0 {vinn}",
+        "rinn inn_source vinn 50",
+        "cinn vinn 0 5p",
+        "",
+        "* clock and reset",
+        f"vclk clk_source 0 pulse(0 {{vdd}} 1n 100p 100p {PERIOD / 2 - 100e-12:.6g} {PERIOD:.6g})",
+        "rclk clk_source clk 50",
+        "cclk clk 0 20f",
+        "* A tester can pull the reset low again through vrst_test.",
+        f"vrst rst_ramp 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 100e-12:g} {{vdd}})",
+        "vrst_test rst_source rst_ramp 0",
+        "rrst rst_source rst_n 1k",
+        "crst rst_n 0 100f",
+        "",
+        "* test mode and trim pins, each with a 100 ps edge",
+    ]
+    pins = {"tm1": test_mode & 2, "tm0": test_mode & 1}
+    pins.update({f"ci{bit}": ctrim >> bit & 1 for bit in range(4, -1, -1)})
+    pins.update({f"bi{bit}": btrim >> bit & 1 for bit in range(2, -1, -1)})
+    for pin, bit in pins.items():
+        lines += [f"v{pin} {pin}_source 0 {level(bit)}", f"r{pin} {pin}_source {pin} 1k", f"c{pin} {pin} 0 100f"]
+
+    park = " ".join(f"park{bit}" for bit in range(9, -1, -1))
+    up = " ".join(f"up{bit}" for bit in range(9, -1, -1))
+    upn = " ".join(f"upn{bit}" for bit in range(9, -1, -1))
+    trims = "ctrim4 ctrim3 ctrim2 ctrim1 ctrim0 btrim2 btrim1 btrim0"
+    lines += [
+        "",
+        "* sequencer and converter",
+        "xseq clk rst_n tm1 tm0 ci4 ci3 ci2 ci1 ci0 bi2 bi1 bi0 outp smp lrst shrt cclk",
+        f"+ {park} {up} {upn} {trims} {' '.join(DATA_BITS)} valid sequencer",
+        "xadc vinp vinn smp lrst shrt cclk",
+        f"+ {park} {up} {upn} {trims} outp outn vrefp ibias vdd 0 adc",
+        "",
+        ".options method=trap reltol=1e-3",
+    ]
+    return lines
+

@@ -1,0 +1,142 @@
+"""Corners, deck headers and ngspice runs for the converter benches."""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = "ihp-sg13g2"
+LEAF_CELLS = ["bootstrap_switch", "dac_half", "comparator", "vcm_buffer"]
+OSDI_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+# passive corners that go with each process corner when run outside sign-off
+PASSIVE_CORNER = {"tt": "typ", "ss": "wcs", "ff": "bcs", "sf": "typ", "fs": "typ"}
+
+# The Icarus shim reports "time reversal" when ngspice rejects a time point
+# that the sequencer has already passed. The sequencer then sees that input a
+# fraction of a time step late, so it is counted, not failed.
+SHIM_REVERSAL = r"^Error: time reversal \(.*\) in Icarus Shim VPI!$"
+
+FAILURE_PATTERNS = [
+    r"^\s*Error(?!: time reversal \(.*\) in Icarus Shim VPI!$)",
+    r"timestep too small",
+    r"simulation\(s\) aborted",
+    r"Transient solution failed",
+    r"doAnalyses: TRAN",
+    r"could not find a valid modelname",
+]
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or left an error in its log."""
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    vrefp: float = 1.0
+    header: str = ""
+    netlist: str = ""
+    seed: int = 0
+
+    @property
+    def signed_off(self):
+        return bool(self.header)
+
+
+def corner_from_environment(process="tt", vdd=1.2, temp=27.0):
+    """The sign-off corner when run by signoff, else the given one."""
+    header = os.environ.get("SIGNOFF_HEADER", "")
+    if header:
+        return Corner(
+            name=os.environ["SIGNOFF_CORNER"],
+            process=os.environ["SIGNOFF_PROCESS"],
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            temp=float(os.environ["SIGNOFF_TEMP"]),
+            vrefp=float(os.environ.get("SIGNOFF_VREFP", "1.0")),
+            header=header,
+            netlist=os.environ["SIGNOFF_NETLIST"],
+            seed=int(os.environ.get("SIGNOFF_SEED") or 0),
+        )
+    if process not in PASSIVE_CORNER:
+        raise ValueError(f"unknown process corner {process}")
+    name = f"{process}_{vdd:g}v_{temp:g}c"
+    return Corner(name=name, process=process, vdd=vdd, temp=temp)
+
+
+def kit_models():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice"
+    if not root.is_dir():
+        raise SimulationError(f"kit models not found under {root}")
+    return root
+
+
+def header_lines(corner):
+    """Model and cell lines that open every deck of this corner."""
+    if corner.signed_off:
+        return [f".include {corner.header}", f".include {corner.netlist}"]
+
+    models = kit_models() / "models"
+    passive = PASSIVE_CORNER[corner.process]
+    lines = [
+        f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
+        f".lib {models}/cornerRES.lib res_{passive}",
+        f".lib {models}/cornerCAP.lib cap_{passive}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+        f".param vrefp={corner.vrefp:g}",
+    ]
+    lines += [f".include {ROOT}/spice/{cell}.spice" for cell in LEAF_CELLS]
+    return lines
+
+
+def write_spiceinit(folder):
+    """Load the kit's compact models when signoff has not set them up."""
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return dict(os.environ)
+    osdi = kit_models() / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {osdi / name}" for name in OSDI_MODELS]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    environment = dict(os.environ)
+    environment["SPICE_USERINIT_DIR"] = str(folder)
+    return environment
+
+
+def run_ngspice(deck, folder, timeout=1800):
+    """Run one deck in batch mode and fail on any error in its log."""
+    folder = Path(folder)
+    environment = write_spiceinit(folder)
+    log = folder / (Path(deck).stem + ".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(
+            ["ngspice", "-b", str(deck)],
+            cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+            env=environment, timeout=timeout,
+        )
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode}, see {log}")
+    for pattern in FAILURE_PATTERNS:
+        found = re.search(pattern, text, flags=re.MULTILINE)
+        if found:
+            line = text[found.start():].splitlines()[0]
+            raise SimulationError(f"{line.strip()} (in {log})")
+    return text
+
+
+def shim_reversals(text):
+    return len(re.findall(SHIM_REVERSAL, text, flags=re.MULTILINE))
+
+
+def sequencer_model():
+    """The d_cosim model of the compiled sequencer."""
+    compiled = ROOT / "build" / "rtl" / "sar_cosim.vvp"
+    if not compiled.is_file():
+        raise SimulationError(f"{compiled} is missing, run make rtl first")
+    return f'.model sar_sequencer d_cosim simulation="ivlng" sim_args=["{compiled}"] delay=1e-12'

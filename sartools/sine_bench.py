@@ -1,0 +1,100 @@
+"""Sine bench: 32 coherent conversions of the whole converter on transistors."""
+
+import argparse
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+from . import converter
+from .deck import ROOT, SimulationError, corner_from_environment, run_ngspice, shim_reversals
+from .sinefit import RecordError, fit_sine
+from .waves import WaveError, mean_power, read_codes, read_table
+
+RECORD = 32
+CYCLES_IN_RECORD = 15
+WARM_UP = 1
+INPUT_HZ = CYCLES_IN_RECORD / RECORD / converter.CONVERSION
+PEAK_PER_SIDE = 0.4
+COMMON_MODE = 0.5
+
+
+def sine_deck(corner, ctrim, btrim):
+    vinp = f"sin({COMMON_MODE} {PEAK_PER_SIDE} {INPUT_HZ:.8g})"
+    vinn = f"sin({COMMON_MODE} {-PEAK_PER_SIDE} {INPUT_HZ:.8g})"
+    lines = converter.converter_lines(corner, vinp, vinn, ctrim=ctrim, btrim=btrim)
+
+    stop = converter.conversion_start(WARM_UP + RECORD) + 3e-9
+    saved = ["v(valid)"] + [f"v({bit})" for bit in converter.DATA_BITS]
+    saved += ["v(smp)", "v(xadc.topp)", "v(xadc.topn)", "i(vdd)", "i(vref)"]
+    lines += [
+        f".tran 1n {stop:.6g}",
+        "",
+        ".control",
+        "save " + " ".join(saved),
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "wrdata sine.dat " + " ".join(saved),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def measure(table, corner):
+    codes, ends = read_codes(table, converter.DATA_BITS, "valid", corner.vdd)
+    if codes.size < WARM_UP + RECORD:
+        raise WaveError(f"{codes.size} codes delivered, {WARM_UP + RECORD} expected")
+    record = codes[WARM_UP:WARM_UP + RECORD]
+    fit = fit_sine(record, CYCLES_IN_RECORD)
+
+    start = converter.conversion_start(WARM_UP)
+    stop = converter.conversion_start(WARM_UP + RECORD)
+    power = mean_power(table, {"i(vdd)": corner.vdd, "i(vref)": corner.vrefp}, start, stop)
+    return record, fit, power
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--process", default="tt")
+    parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--temp", type=float, default=27.0)
+    parser.add_argument("--ctrim", type=int, default=16)
+    parser.add_argument("--btrim", type=int, default=3)
+    arguments = parser.parse_args(argv)
+
+    corner = corner_from_environment(arguments.process, arguments.vdd, arguments.temp)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "sim" / corner.name)
+    folder.mkdir(parents=True, exist_ok=True)
+    print(f"sine bench at {corner.name}: {corner.process}, {corner.vdd:g} V, {corner.temp:g} C, run in {folder}")
+
+    deck = folder / "sine.sp"
+    deck.write_text(sine_deck(corner, arguments.ctrim, arguments.btrim))
+    began = time.process_time()
+    try:
+        log = run_ngspice(deck, folder)
+        elapsed = time.process_time() - began
+        table = read_table(folder / "sine.dat")
+        record, fit, power = measure(table, corner)
+    except (SimulationError, WaveError, RecordError) as error:
+        print(f"sine bench failed: {error}", file=sys.stderr)
+        return 1
+
+    # ngspice runs as a child, so its CPU time is the children's share
+    cpu = os.times()
+    print("codes: " + " ".join(str(code) for code in record))
+    print(f"enob = {fit['enob']:.4f}")
+    print(f"sndr_db = {fit['sinad_db']:.3f}")
+    print(f"sfdr_db = {fit['sfdr_db']:.3f}")
+    print(f"power_uw = {power * 1e6:.3f}")
+    print(f"amplitude_lsb = {fit['amplitude']:.3f}")
+    print(f"cpu_s = {cpu.children_user + cpu.children_system:.1f}")
+    print(f"cosim_reversals = {shim_reversals(log)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,135 @@
+"""Comparator trim search, played as a tester would on the whole converter."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import converter
+from .deck import ROOT, SimulationError, corner_from_environment, write_spiceinit
+from .ngshared import Session
+from .trim import TrimError, bisect_trip, search_trim
+
+LSB = 2.0 / 1024
+START_CODE = 16
+TRIP_BRACKET = 0.032
+TRIP_STEPS = 10
+COMMON_MODE = 0.5
+
+
+class Tester:
+    """Drives the converter's pins in one ngspice session, so the mismatch draw is kept."""
+
+    def __init__(self, session, corner):
+        self.session = session
+        self.vdd = corner.vdd
+        self.next_start = converter.FIRST_START
+        self.edge = None
+
+    def pins(self, ctrim=None, test_mode=None, differential=None, reset=None):
+        commands = []
+        if ctrim is not None:
+            commands += [f"alter vci{bit} dc={self.vdd * (ctrim >> bit & 1):g}" for bit in range(5)]
+        if test_mode is not None:
+            commands += [f"alter vtm{bit} dc={self.vdd * (test_mode >> bit & 1):g}" for bit in range(2)]
+        if differential is not None:
+            commands += [
+                f"alter vinp dc={COMMON_MODE + differential / 2:.9g}",
+                f"alter vinn dc={COMMON_MODE - differential / 2:.9g}",
+            ]
+        if reset is not None:
+            commands.append(f"alter vrst_test dc={-self.vdd if reset else 0:g}")
+        for command in commands:
+            self.session.command(command)
+
+    def convert(self, ctrim, test_mode):
+        """One whole conversion, its pins set half a cycle before it starts."""
+        start = self.next_start
+        self.session.run_until(start - converter.PERIOD / 2)
+        self.pins(ctrim=ctrim, test_mode=test_mode)
+        self.session.run_until(start + 12.5 * converter.PERIOD)
+        code = 0
+        for bit in converter.DATA_BITS:
+            level = self.session.last(f"v({bit})") / self.vdd
+            if 0.1 < level < 0.9:
+                raise SimulationError(f"{bit} is undecided after the conversion at {start:.4g} s")
+            code = 2 * code + int(level > 0.5)
+        self.next_start = start + converter.CONVERSION
+        return code
+
+    def first_decision(self, differential, ctrim):
+        """Reset, sample a DC input and return the first decision, in 4 cycles."""
+        if self.edge is None:
+            # start just after the last conversion's valid cycle
+            self.edge = round((self.next_start - converter.FIRST_EDGE) / converter.PERIOD)
+            self.session.run_until(self.rising(self.edge) + 0.45 * converter.PERIOD)
+        self.pins(ctrim=ctrim, differential=differential, test_mode=0, reset=True)
+        self.session.run_until(self.rising(self.edge + 1) + 0.3 * converter.PERIOD)
+        self.pins(reset=False)
+
+        # cycle 0 and 1 track, cycle 2 decides while the clock is high
+        self.edge += 4
+        self.session.run_until(self.rising(self.edge) + 0.45 * converter.PERIOD)
+        level = self.session.last("v(outp)") / self.vdd
+        if 0.1 < level < 0.9:
+            raise SimulationError(f"the comparator is undecided at {differential * 1e3:.4f} mV")
+        return level > 0.5
+
+    @staticmethod
+    def rising(edge):
+        return converter.FIRST_EDGE + edge * converter.PERIOD
+
+
+def trim_deck(corner):
+    dc = f"dc {COMMON_MODE}"
+    lines = converter.converter_lines(corner, dc, dc, ctrim=START_CODE, btrim=3)
+    lines += [".tran 1n 20u", ".end"]
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--process", default="tt")
+    parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--temp", type=float, default=27.0)
+    arguments = parser.parse_args(argv)
+
+    corner = corner_from_environment(arguments.process, arguments.vdd, arguments.temp)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "trim" / corner.name)
+    folder.mkdir(parents=True, exist_ok=True)
+    os.environ.update(write_spiceinit(folder))
+    print(f"trim bench at {corner.name}, seed {corner.seed}, run in {folder}")
+
+    session = Session(folder / "trim.log")
+    tester = Tester(session, corner)
+    try:
+        session.load(trim_deck(corner))
+
+        # search the trim code from offset-mode conversions
+        def offset_code(code):
+            result = tester.convert(code, test_mode=1)
+            print(f"  ctrim {code:2d}: offset-mode code {result}")
+            return result
+
+        code = search_trim(offset_code)
+
+        # measure the offset on the normal path, untrimmed and trimmed
+        before = bisect_trip(lambda x: tester.first_decision(x, START_CODE), TRIP_BRACKET, TRIP_STEPS)
+        print(f"offset before trim, code {START_CODE}: {before * 1e3:.4f} mV")
+        after = bisect_trip(lambda x: tester.first_decision(x, code), TRIP_BRACKET, TRIP_STEPS)
+    except (SimulationError, TrimError) as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        return 1
+    finally:
+        session.close()
+
+    print(f"offset_before_mv = {before * 1e3:.4f}")
+    print(f"offset_after_mv = {abs(after) * 1e3:.4f}")
+    print(f"offset_after_signed_mv = {after * 1e3:.4f}")
+    print(f"ctrim_code = {code}")
+    print(f"cosim_reversals = {session.reversals()}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,123 @@
+* Bridge DAC half
+
+* Three-way bottom-plate switch with its driver. Every width scales with the
+* number of unit capacitors on the plate, so each group settles with the same
+* time constant.
+.subckt dac_switch bot park up vrefp vcm vdd vss units=1 drive=1
+
+* park inverter
+xparkbn parkb park vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, logic load only
+xparkbp parkb park vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for mobility
+
+* VCM gate buffer
+xgvn gv parkb vss vss sg13_lv_nmos w={drive*0.3u} l=0.13u as={drive*0.102p} ad={drive*0.102p} ps={2*(drive*0.3u+0.34u)} pd={2*(drive*0.3u+0.34u)} ; doubled for the 8C and 16C gates
+xgvp gv parkb vdd vdd sg13_lv_pmos w={drive*0.6u} l=0.13u as={drive*0.204p} ad={drive*0.204p} ps={2*(drive*0.6u+0.34u)} pd={2*(drive*0.6u+0.34u)} ; rises fast to turn the VCM branch on
+
+* reference gate, low only when unparked and up
+xgpn1 gp parkb mid vss sg13_lv_nmos w={drive*0.6u} l=0.13u as={drive*0.204p} ad={drive*0.204p} ps={2*(drive*0.6u+0.34u)} pd={2*(drive*0.6u+0.34u)} ; stacked pair, twice the width
+xgpn2 mid up vss vss sg13_lv_nmos w={drive*0.6u} l=0.13u as={drive*0.204p} ad={drive*0.204p} ps={2*(drive*0.6u+0.34u)} pd={2*(drive*0.6u+0.34u)} ; stacked pair, twice the width
+xgpp1 gp parkb vdd vdd sg13_lv_pmos w={drive*0.6u} l=0.13u as={drive*0.204p} ad={drive*0.204p} ps={2*(drive*0.6u+0.34u)} pd={2*(drive*0.6u+0.34u)} ; turns the reference PMOS off
+xgpp2 gp up vdd vdd sg13_lv_pmos w={drive*0.6u} l=0.13u as={drive*0.204p} ad={drive*0.204p} ps={2*(drive*0.6u+0.34u)} pd={2*(drive*0.6u+0.34u)} ; turns the reference PMOS off
+
+* ground gate, high only when unparked and down
+xgnn1 gn park vss vss sg13_lv_nmos w={drive*0.3u} l=0.13u as={drive*0.102p} ad={drive*0.102p} ps={2*(drive*0.3u+0.34u)} pd={2*(drive*0.3u+0.34u)} ; turns the ground NMOS off
+xgnn2 gn up vss vss sg13_lv_nmos w={drive*0.3u} l=0.13u as={drive*0.102p} ad={drive*0.102p} ps={2*(drive*0.3u+0.34u)} pd={2*(drive*0.3u+0.34u)} ; turns the ground NMOS off
+xgnp1 gn park nor vdd sg13_lv_pmos w={drive*1.2u} l=0.13u as={drive*0.408p} ad={drive*0.408p} ps={2*(drive*1.2u+0.34u)} pd={2*(drive*1.2u+0.34u)} ; stacked PMOS pair, four times the NMOS
+xgnp2 nor up vdd vdd sg13_lv_pmos w={drive*1.2u} l=0.13u as={drive*0.408p} ad={drive*0.408p} ps={2*(drive*1.2u+0.34u)} pd={2*(drive*1.2u+0.34u)} ; stacked PMOS pair, four times the NMOS
+
+* switches
+xref bot gp vrefp vdd sg13_lv_pmos w={units*0.5u} l=0.13u as={units*0.17p} ad={units*0.17p} ps={2*(units*0.5u+0.34u)} pd={2*(units*0.5u+0.34u)} ; 5.8 kohm a unit at ss_cold, 0.15 ns with 25 fF
+xgnd bot gn vss vss sg13_lv_nmos w={units*0.3u} l=0.13u as={units*0.102p} ad={units*0.102p} ps={2*(units*0.3u+0.34u)} pd={2*(units*0.3u+0.34u)} ; 3.5 kohm a unit at ss_cold
+xvcm bot gv vcm vss sg13_lv_nmos w={units*0.6u} l=0.5u as={units*0.204p} ad={units*0.204p} ps={2*(units*0.6u+0.34u)} pd={2*(units*0.6u+0.34u)} ; L=0.5u: Vth 0.37 V, 16 kohm a unit at 0.5 V, ss_cold
+.ends dac_switch
+
+.subckt dac_half top lsb park_m4 park_m3 park_m2 park_m1 park_m0 park_l3 park_l2 park_l1 park_l0 park_d
++ up_m4 up_m3 up_m2 up_m1 up_m0 up_l3 up_l2 up_l1 up_l0 up_d lrst shrt btrim2 btrim1 btrim0 vrefp vcm vdd vss
+
+* MSB array, 16C to C
+xcm4_1 top bm4 cap_cmim w=4u l=4u ; unit C, 24.6 fF, kT/C and matching for 10 bits
+xcm4_2 top bm4 cap_cmim w=4u l=4u
+xcm4_3 top bm4 cap_cmim w=4u l=4u
+xcm4_4 top bm4 cap_cmim w=4u l=4u
+xcm4_5 top bm4 cap_cmim w=4u l=4u
+xcm4_6 top bm4 cap_cmim w=4u l=4u
+xcm4_7 top bm4 cap_cmim w=4u l=4u
+xcm4_8 top bm4 cap_cmim w=4u l=4u
+xcm4_9 top bm4 cap_cmim w=4u l=4u
+xcm4_10 top bm4 cap_cmim w=4u l=4u
+xcm4_11 top bm4 cap_cmim w=4u l=4u
+xcm4_12 top bm4 cap_cmim w=4u l=4u
+xcm4_13 top bm4 cap_cmim w=4u l=4u
+xcm4_14 top bm4 cap_cmim w=4u l=4u
+xcm4_15 top bm4 cap_cmim w=4u l=4u
+xcm4_16 top bm4 cap_cmim w=4u l=4u
+xcm3_1 top bm3 cap_cmim w=4u l=4u
+xcm3_2 top bm3 cap_cmim w=4u l=4u
+xcm3_3 top bm3 cap_cmim w=4u l=4u
+xcm3_4 top bm3 cap_cmim w=4u l=4u
+xcm3_5 top bm3 cap_cmim w=4u l=4u
+xcm3_6 top bm3 cap_cmim w=4u l=4u
+xcm3_7 top bm3 cap_cmim w=4u l=4u
+xcm3_8 top bm3 cap_cmim w=4u l=4u
+xcm2_1 top bm2 cap_cmim w=4u l=4u
+xcm2_2 top bm2 cap_cmim w=4u l=4u
+xcm2_3 top bm2 cap_cmim w=4u l=4u
+xcm2_4 top bm2 cap_cmim w=4u l=4u
+xcm1_1 top bm1 cap_cmim w=4u l=4u
+xcm1_2 top bm1 cap_cmim w=4u l=4u
+xcm0_1 top bm0 cap_cmim w=4u l=4u
+
+* LSB array, 8C to C and the dummy
+xcl3_1 lsb bl3 cap_cmim w=4u l=4u
+xcl3_2 lsb bl3 cap_cmim w=4u l=4u
+xcl3_3 lsb bl3 cap_cmim w=4u l=4u
+xcl3_4 lsb bl3 cap_cmim w=4u l=4u
+xcl3_5 lsb bl3 cap_cmim w=4u l=4u
+xcl3_6 lsb bl3 cap_cmim w=4u l=4u
+xcl3_7 lsb bl3 cap_cmim w=4u l=4u
+xcl3_8 lsb bl3 cap_cmim w=4u l=4u
+xcl2_1 lsb bl2 cap_cmim w=4u l=4u
+xcl2_2 lsb bl2 cap_cmim w=4u l=4u
+xcl2_3 lsb bl2 cap_cmim w=4u l=4u
+xcl2_4 lsb bl2 cap_cmim w=4u l=4u
+xcl1_1 lsb bl1 cap_cmim w=4u l=4u
+xcl1_2 lsb bl1 cap_cmim w=4u l=4u
+xcl0_1 lsb bl0 cap_cmim w=4u l=4u
+xcd_1 lsb bd cap_cmim w=4u l=4u
+
+* bridge, top plate on the LSB node
+* The bridge is sized for the middle trim code, (16C + Cp,L + 1.75C)/15, so
+* its bottom-plate parasitic lands on the MSB top plate where it only
+* changes the gain.
+xcb lsb top cap_cmim w=4.385u l=4.385u ; 29.6 fF, 1.2 C
+
+* bridge trim, shunt capacitors on the LSB node
+xct0 lsb bt0 cap_cmim w=2.81u l=2.81u ; 0.5 C, 12.3 fF, lowers the LSB weight by about 0.43 LSB
+xct1_1 lsb bt1 cap_cmim w=4u l=4u
+xct2_1 lsb bt2 cap_cmim w=4u l=4u
+xct2_2 lsb bt2 cap_cmim w=4u l=4u
+xst0 bt0 btrim0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static, size sets only the off junction on bt0
+xst1 bt1 btrim1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static
+xst2 bt2 btrim2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static
+
+* bottom-plate switches
+xsm4 bm4 park_m4 up_m4 vrefp vcm vdd vss dac_switch units=16 drive=2
+xsm3 bm3 park_m3 up_m3 vrefp vcm vdd vss dac_switch units=8 drive=2
+xsm2 bm2 park_m2 up_m2 vrefp vcm vdd vss dac_switch units=4
+xsm1 bm1 park_m1 up_m1 vrefp vcm vdd vss dac_switch units=2
+xsm0 bm0 park_m0 up_m0 vrefp vcm vdd vss dac_switch units=1
+xsl3 bl3 park_l3 up_l3 vrefp vcm vdd vss dac_switch units=8 drive=2
+xsl2 bl2 park_l2 up_l2 vrefp vcm vdd vss dac_switch units=4
+xsl1 bl1 park_l1 up_l1 vrefp vcm vdd vss dac_switch units=2
+xsl0 bl0 park_l0 up_l0 vrefp vcm vdd vss dac_switch units=1
+xsd bd park_d up_d vrefp vcm vdd vss dac_switch units=1
+
+* LSB reset and top-plate short
+xlrst lsb lrst vcm vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 5 kohm at ss_cold, 2.3 ns on the 0.45 pF LSB node
+xshrt top shrt vcm vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2.5 kohm at ss_cold, 2 ns on the top plate
+
+* estimated wire loads
+xwtop top vss cparasitic c=20f ; top-plate routing over the array
+xwlsb lsb vss cparasitic c=2f ; short LSB net beside the bridge
+xwcpl lsb top cparasitic c=0.3f ; LSB to top-plate coupling, shielded
+.ends dac_half
