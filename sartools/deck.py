@@ -49,7 +49,7 @@ class Corner:
         return bool(self.header)
 
 
-def corner_from_environment(process="tt", vdd=1.2, temp=27.0):
+def corner_from_environment(process="tt", vdd=1.2, temp=27.0, seed=0):
     """The sign-off corner when run by signoff, else the given one."""
     header = os.environ.get("SIGNOFF_HEADER", "")
     if header:
@@ -65,8 +65,8 @@ def corner_from_environment(process="tt", vdd=1.2, temp=27.0):
         )
     if process not in PASSIVE_CORNER:
         raise ValueError(f"unknown process corner {process}")
-    name = f"{process}_{vdd:g}v_{temp:g}c"
-    return Corner(name=name, process=process, vdd=vdd, temp=temp)
+    name = f"{process}_{vdd:g}v_{temp:g}c" + (f"_seed{seed}" if seed else "")
+    return Corner(name=name, process=process, vdd=vdd, temp=temp, seed=seed)
 
 
 def kit_models():
@@ -83,10 +83,13 @@ def header_lines(corner):
 
     models = kit_models() / "models"
     passive = PASSIVE_CORNER[corner.process]
+    # a seed draws mismatch, as signoff does for its samples
+    suffix = "_mismatch" if corner.seed else ""
     lines = [
-        f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
-        f".lib {models}/cornerRES.lib res_{passive}",
-        f".lib {models}/cornerCAP.lib cap_{passive}",
+        f".lib {models}/cornerMOSlv.lib mos_{corner.process}{suffix}",
+        f".lib {models}/cornerRES.lib res_{passive}{suffix}",
+        f".lib {models}/cornerCAP.lib cap_{passive}{suffix}",
+        f".option seed={corner.seed}",
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
         f".param vrefp={corner.vrefp:g}",

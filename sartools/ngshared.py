@@ -2,8 +2,9 @@
 
 import ctypes
 import re
+from pathlib import Path
 
-from .deck import FAILURE_PATTERNS, SimulationError, shim_reversals
+from .deck import FAILURE_PATTERNS, SimulationError
 
 PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 STATUS = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
@@ -58,6 +59,15 @@ class Session:
     def _background(self, running, ident, user):
         return 0
 
+    def start_up(self, folder):
+        """Run the start-up file, which the shared library does not read itself."""
+        path = Path(folder) / ".spiceinit"
+        if not path.is_file():
+            raise SimulationError(f"no start-up file {path}")
+        for line in path.read_text().splitlines():
+            if line.strip() and not line.lstrip().startswith("*"):
+                self.command(line.strip())
+
     def load(self, deck_lines):
         lines = [line.encode() for line in deck_lines] + [None]
         array = (ctypes.c_char_p * len(lines))(*lines)
@@ -102,9 +112,6 @@ class Session:
             raise SimulationError(f"the run stopped at {reached:.6e} s, not at {time:.6e} s")
 
     started = False
-
-    def reversals(self):
-        return shim_reversals("\n".join(self.lines))
 
     def close(self):
         self.log.close()

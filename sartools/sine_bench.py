@@ -45,7 +45,8 @@ def sine_deck(corner, ctrim, btrim):
 
 
 def measure(table, corner):
-    codes, ends = read_codes(table, converter.DATA_BITS, "valid", corner.vdd)
+    bits = [f"v({bit})" for bit in converter.DATA_BITS]
+    codes, ends = read_codes(table, bits, "v(valid)", corner.vdd)
     if codes.size < WARM_UP + RECORD:
         raise WaveError(f"{codes.size} codes delivered, {WARM_UP + RECORD} expected")
     record = codes[WARM_UP:WARM_UP + RECORD]

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import converter
-from .deck import ROOT, SimulationError, corner_from_environment, write_spiceinit
+from .deck import ROOT, SimulationError, corner_from_environment, shim_reversals, write_spiceinit
 from .ngshared import Session
 from .trim import TrimError, bisect_trip, search_trim
 
@@ -43,11 +43,15 @@ class Tester:
             self.session.command(command)
 
     def convert(self, ctrim, test_mode):
-        """One whole conversion, its pins set half a cycle before it starts."""
+        """One whole conversion, its pins set half a cycle before it starts.
+
+        The code is read 0.3 cycles into cycle 12, after the data loads and
+        before the next conversion's pins change.
+        """
         start = self.next_start
         self.session.run_until(start - converter.PERIOD / 2)
         self.pins(ctrim=ctrim, test_mode=test_mode)
-        self.session.run_until(start + 12.5 * converter.PERIOD)
+        self.session.run_until(start + 12.3 * converter.PERIOD)
         code = 0
         for bit in converter.DATA_BITS:
             level = self.session.last(f"v({bit})") / self.vdd
@@ -92,17 +96,24 @@ def main(argv=None):
     parser.add_argument("--process", default="tt")
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--temp", type=float, default=27.0)
+    parser.add_argument("--seed", type=int, default=7)
     arguments = parser.parse_args(argv)
 
-    corner = corner_from_environment(arguments.process, arguments.vdd, arguments.temp)
+    corner = corner_from_environment(arguments.process, arguments.vdd, arguments.temp, arguments.seed)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "trim" / corner.name)
     folder.mkdir(parents=True, exist_ok=True)
     os.environ.update(write_spiceinit(folder))
     print(f"trim bench at {corner.name}, seed {corner.seed}, run in {folder}")
 
+    # keep the Icarus shim's own messages on stderr out of the figures
+    shim_log = open(folder / "shim.log", "w")
+    saved_stderr = os.dup(2)
+    os.dup2(shim_log.fileno(), 2)
+
     session = Session(folder / "trim.log")
     tester = Tester(session, corner)
     try:
+        session.start_up(os.environ["SPICE_USERINIT_DIR"])
         session.load(trim_deck(corner))
 
         # search the trim code from offset-mode conversions
@@ -122,12 +133,14 @@ def main(argv=None):
         return 1
     finally:
         session.close()
+        os.dup2(saved_stderr, 2)
+        shim_log.close()
 
     print(f"offset_before_mv = {before * 1e3:.4f}")
     print(f"offset_after_mv = {abs(after) * 1e3:.4f}")
     print(f"offset_after_signed_mv = {after * 1e3:.4f}")
     print(f"ctrim_code = {code}")
-    print(f"cosim_reversals = {session.reversals()}")
+    print(f"cosim_reversals = {shim_reversals((folder / 'shim.log').read_text())}")
     return 0
 
 

@@ -1,0 +1,43 @@
+# arobridgesar
+
+CORNER ?= tt
+TEMP ?= 27
+VDD ?= 1.2
+SEED ?= 7
+PYTHON ?= python3
+CONFIG := signoff/arobridgesar.toml
+
+.PHONY: all rtl sim trim test signoff check layout model datasheet clean
+
+all: rtl
+
+rtl: build/rtl/sar_cosim.vvp
+
+# the bench wrapper comes first so that its timescale covers the sequencer
+build/rtl/sar_cosim.vvp: benches/sar_cosim.sv rtl/sar_logic.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ benches/sar_cosim.sv rtl/sar_logic.sv
+
+sim: rtl
+	$(PYTHON) -m sartools.sine_bench --process $(CORNER) --temp $(TEMP) --vdd $(VDD)
+
+trim: rtl
+	$(PYTHON) -m sartools.trim_bench --seed $(SEED)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@echo "pending items:"
+	@cat signoff/pending
+	mkdir -p build
+	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
+
+check: test signoff
+
+layout model datasheet:
+	@echo "make $@ is not built yet, see signoff/pending"
+	@exit 1
+
+clean:
+	rm -rf build
