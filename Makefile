@@ -16,7 +16,7 @@ rtl: build/rtl/sar_cosim.vvp
 # the bench wrapper comes first so that its timescale covers the sequencer
 build/rtl/sar_cosim.vvp: benches/sar_cosim.sv rtl/sar_logic.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ benches/sar_cosim.sv rtl/sar_logic.sv
+	iverilog -g2012 -Wall -Wno-timescale -o $@ benches/sar_cosim.sv rtl/sar_logic.sv
 
 sim: rtl
 	$(PYTHON) -m sartools.sine_bench --process $(CORNER) --temp $(TEMP) --vdd $(VDD)

@@ -7,13 +7,9 @@ module sar_cosim (
     output wire  [28:0] results
 );
 
-    // Outputs arrive 1.5 ns after the clock edge, the logic delay budget of
-    // the DAC settling window. The gated comparator clock only passes one
-    // gate, so it gets 0.3 ns. Each output port stays within 32 bits, the
-    // widest port that d_cosim passes on correctly.
-    localparam int DELAY_PS = 1500;
-    localparam int CLOCK_DELAY_PS = 300;
-
+    // Each output port stays within 32 bits, the widest port that d_cosim
+    // passes on correctly. The harness adds the output delays outside, where
+    // ngspice can take back an event when it rejects a time step.
     logic smp, lrst, shrt, cclk, valid;
     logic [9:0] park, up, up_n, data;
     logic [4:0] ctrim;
@@ -39,9 +35,7 @@ module sar_cosim (
         .valid(valid)
     );
 
-    assign #(DELAY_PS) controls[23:4] = {up, park};
-    assign #(CLOCK_DELAY_PS) controls[3] = cclk;
-    assign #(DELAY_PS) controls[2:0] = {shrt, lrst, smp};
-    assign #(DELAY_PS) results = {up_n, valid, data, btrim, ctrim};
+    assign controls = {up, park, cclk, shrt, lrst, smp};
+    assign results = {up_n, valid, data, btrim, ctrim};
 
 endmodule

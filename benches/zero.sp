@@ -2,7 +2,7 @@ Offset test mode against zero input
 
 .include spice/adc.spice
 .include benches/sequencer.spice
-.model sar_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_cosim.vvp"] delay=1e-12
+.model sar_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_cosim.vvp"] delay=0.3n
 
 * supply, reference and bias
 vdd vdd 0 {vdd}

@@ -142,4 +142,4 @@ def sequencer_model():
     compiled = ROOT / "build" / "rtl" / "sar_cosim.vvp"
     if not compiled.is_file():
         raise SimulationError(f"{compiled} is missing, run make rtl first")
-    return f'.model sar_sequencer d_cosim simulation="ivlng" sim_args=["{compiled}"] delay=1e-12'
+    return f'.model sar_sequencer d_cosim simulation="ivlng" sim_args=["{compiled}"] delay=0.3n'

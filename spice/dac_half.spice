@@ -1,34 +1,27 @@
 * Bridge DAC half
 
-* Three-way bottom-plate switch with its driver. Every width scales with the
-* number of unit capacitors on the plate, so each group settles with the same
-* time constant.
+* Three-way bottom-plate switch with its driver. Every switch width scales
+* with the number of unit capacitors on the plate, so each group settles with
+* the same time constant. The reference and ground paths are stacked pairs, so
+* two inverters decode them.
 .subckt dac_switch bot park up vrefp vcm vdd vss units=1 drive=1
 
-* park inverter
-xparkbn parkb park vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, logic load only
-xparkbp parkb park vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for mobility
+* park and up inverters
+xparkbn parkb park vss vss sg13_lv_nmos w={drive*0.3u} l=0.13u as={drive*0.102p} ad={drive*0.102p} ps={2*(drive*0.3u+0.34u)} pd={2*(drive*0.3u+0.34u)} ; doubled for the 8C and 16C groups
+xparkbp parkb park vdd vdd sg13_lv_pmos w={drive*0.6u} l=0.13u as={drive*0.204p} ad={drive*0.204p} ps={2*(drive*0.6u+0.34u)} pd={2*(drive*0.6u+0.34u)} ; twice the NMOS for mobility
+xupbn upb up vss vss sg13_lv_nmos w={drive*0.3u} l=0.13u as={drive*0.102p} ad={drive*0.102p} ps={2*(drive*0.3u+0.34u)} pd={2*(drive*0.3u+0.34u)} ; drives one gate of each stack
+xupbp upb up vdd vdd sg13_lv_pmos w={drive*0.6u} l=0.13u as={drive*0.204p} ad={drive*0.204p} ps={2*(drive*0.6u+0.34u)} pd={2*(drive*0.6u+0.34u)} ; twice the NMOS for mobility
 
-* VCM gate buffer
-xgvn gv parkb vss vss sg13_lv_nmos w={drive*0.3u} l=0.13u as={drive*0.102p} ad={drive*0.102p} ps={2*(drive*0.3u+0.34u)} pd={2*(drive*0.3u+0.34u)} ; doubled for the 8C and 16C gates
-xgvp gv parkb vdd vdd sg13_lv_pmos w={drive*0.6u} l=0.13u as={drive*0.204p} ad={drive*0.204p} ps={2*(drive*0.6u+0.34u)} pd={2*(drive*0.6u+0.34u)} ; rises fast to turn the VCM branch on
-
-* reference gate, low only when unparked and up
-xgpn1 gp parkb mid vss sg13_lv_nmos w={drive*0.6u} l=0.13u as={drive*0.204p} ad={drive*0.204p} ps={2*(drive*0.6u+0.34u)} pd={2*(drive*0.6u+0.34u)} ; stacked pair, twice the width
-xgpn2 mid up vss vss sg13_lv_nmos w={drive*0.6u} l=0.13u as={drive*0.204p} ad={drive*0.204p} ps={2*(drive*0.6u+0.34u)} pd={2*(drive*0.6u+0.34u)} ; stacked pair, twice the width
-xgpp1 gp parkb vdd vdd sg13_lv_pmos w={drive*0.6u} l=0.13u as={drive*0.204p} ad={drive*0.204p} ps={2*(drive*0.6u+0.34u)} pd={2*(drive*0.6u+0.34u)} ; turns the reference PMOS off
-xgpp2 gp up vdd vdd sg13_lv_pmos w={drive*0.6u} l=0.13u as={drive*0.204p} ad={drive*0.204p} ps={2*(drive*0.6u+0.34u)} pd={2*(drive*0.6u+0.34u)} ; turns the reference PMOS off
-
-* ground gate, high only when unparked and down
-xgnn1 gn park vss vss sg13_lv_nmos w={drive*0.3u} l=0.13u as={drive*0.102p} ad={drive*0.102p} ps={2*(drive*0.3u+0.34u)} pd={2*(drive*0.3u+0.34u)} ; turns the ground NMOS off
-xgnn2 gn up vss vss sg13_lv_nmos w={drive*0.3u} l=0.13u as={drive*0.102p} ad={drive*0.102p} ps={2*(drive*0.3u+0.34u)} pd={2*(drive*0.3u+0.34u)} ; turns the ground NMOS off
-xgnp1 gn park nor vdd sg13_lv_pmos w={drive*1.2u} l=0.13u as={drive*0.408p} ad={drive*0.408p} ps={2*(drive*1.2u+0.34u)} pd={2*(drive*1.2u+0.34u)} ; stacked PMOS pair, four times the NMOS
-xgnp2 nor up vdd vdd sg13_lv_pmos w={drive*1.2u} l=0.13u as={drive*0.408p} ad={drive*0.408p} ps={2*(drive*1.2u+0.34u)} pd={2*(drive*1.2u+0.34u)} ; stacked PMOS pair, four times the NMOS
+* park buffer for the VCM gate and the reference stack
+xparkn parked parkb vss vss sg13_lv_nmos w={drive*0.6u} l=0.13u as={drive*0.204p} ad={drive*0.204p} ps={2*(drive*0.6u+0.34u)} pd={2*(drive*0.6u+0.34u)} ; 60 fF of switch gates on the 16C group
+xparkp parked parkb vdd vdd sg13_lv_pmos w={drive*1.2u} l=0.13u as={drive*0.408p} ad={drive*0.408p} ps={2*(drive*1.2u+0.34u)} pd={2*(drive*1.2u+0.34u)} ; rises fast to turn the VCM branch on
 
 * switches
-xref bot gp vrefp vdd sg13_lv_pmos w={units*0.5u} l=0.13u as={units*0.17p} ad={units*0.17p} ps={2*(units*0.5u+0.34u)} pd={2*(units*0.5u+0.34u)} ; 5.8 kohm a unit at ss_cold, 0.15 ns with 25 fF
-xgnd bot gn vss vss sg13_lv_nmos w={units*0.3u} l=0.13u as={units*0.102p} ad={units*0.102p} ps={2*(units*0.3u+0.34u)} pd={2*(units*0.3u+0.34u)} ; 3.5 kohm a unit at ss_cold
-xvcm bot gv vcm vss sg13_lv_nmos w={units*0.6u} l=0.5u as={units*0.204p} ad={units*0.204p} ps={2*(units*0.6u+0.34u)} pd={2*(units*0.6u+0.34u)} ; L=0.5u: Vth 0.37 V, 16 kohm a unit at 0.5 V, ss_cold
+xref1 bot parked refmid vdd sg13_lv_pmos w={units*1u} l=0.13u as={units*0.34p} ad={units*0.34p} ps={2*(units*1u+0.34u)} pd={2*(units*1u+0.34u)} ; stacked, twice the width of one switch
+xref2 refmid upb vrefp vdd sg13_lv_pmos w={units*1u} l=0.13u as={units*0.34p} ad={units*0.34p} ps={2*(units*1u+0.34u)} pd={2*(units*1u+0.34u)} ; 5.8 kohm a unit at ss_cold with xref1, 0.15 ns with 25 fF
+xgnd1 bot parkb gndmid vss sg13_lv_nmos w={units*0.6u} l=0.13u as={units*0.204p} ad={units*0.204p} ps={2*(units*0.6u+0.34u)} pd={2*(units*0.6u+0.34u)} ; stacked, twice the width of one switch
+xgnd2 gndmid upb vss vss sg13_lv_nmos w={units*0.6u} l=0.13u as={units*0.204p} ad={units*0.204p} ps={2*(units*0.6u+0.34u)} pd={2*(units*0.6u+0.34u)} ; 3.5 kohm a unit at ss_cold with xgnd1
+xvcm bot parked vcm vss sg13_lv_nmos w={units*0.6u} l=0.5u as={units*0.204p} ad={units*0.204p} ps={2*(units*0.6u+0.34u)} pd={2*(units*0.6u+0.34u)} ; L=0.5u: Vth 0.37 V, 16 kohm a unit at 0.5 V, ss_cold
 .ends dac_switch
 
 .subckt dac_half top lsb park_m4 park_m3 park_m2 park_m1 park_m0 park_l3 park_l2 park_l1 park_l0 park_d

@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases by hand and reported only faults that they could
+show. A second reading of the plan added S1 to S3. The table keeps each finding,
+its severity, the fix and the test or run that covers it. Open means that the
+covering run is part of later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold (1.08 V, -40 C) the VCM branches, the LSB reset and the
+       top-plate short have 0.5 to 0.58 V of gate drive against thresholds
+       of 0.62 to 0.70 V, so parked plates settle in 5 to 55 ns against 6 ns.
+     - high
+     - Long-channel NMOS branches (L = 0.5 um, 0.37 V threshold at ss_cold),
+       sized for 16 kohm a unit capacitor.
+     - dac_settling bench at ss_cold: RESULT_R1. The sine bench at ss_cold.
+   * - R2
+     - The comparator's input pair sits below threshold at 0.5 V common mode
+       at ss_cold.
+     - high
+     - Long-channel input pair.
+     - comparator_decision bench at ss_cold: RESULT_R2.
+   * - R3
+     - A trim capacitor beside the bridge needs 0.8 fF steps, below the
+       smallest MIM.
+     - high
+     - Shunt capacitors of 0.5 C, C and 2 C from the LSB node to ground, the
+       bridge sized for the middle code (1.2 C).
+     - Built in dac_half. The model bench's rollover DNL at every code and
+       the bridge_dnl row are open.
+   * - R4
+     - 3.7 fF of coupling from the LSB node to the MSB top plate moves the
+       rollover DNL by -1.6 LSB, beyond the trim range.
+     - high
+     - At most 0.5 fF of extracted coupling, a compact shielded LSB node.
+       The schematic carries a 0.3 fF estimate.
+     - Open: make layout and the model bench print the extracted Cp,L and
+       coupling.
+   * - R5
+     - A comparator step of 0.6 LSB quantises the bridge measurement to
+       +-0.3 LSB, so the rollover DNL after trim reaches 0.52 LSB.
+     - high
+     - The committed bridge code minimises the model's rollover DNL, and the
+       tester fits a line over all 8 bridge codes.
+     - Open: the model bench at tt and make trim's bridge search.
+   * - R6
+     - With a 26 dB buffer VCM sits at 0.476 V, so a trim at VCM misses the
+       input common mode by 1.2 LSB.
+     - medium
+     - VCM within +-10 mV including offset, loop gain at least 46 dB.
+     - vcm bench at every corner (vcm_error_mv, dc_gain_db) and the zero
+       bench at two trim codes several LSB off centre: RESULT_R6.
+   * - R7
+     - 32 conversions hold only 16 independent quantisation errors, so
+       model and transistor ENOB differ by luck.
+     - medium
+     - Feed the model the run's own sampled voltages and count differing
+       codes. S2 limits this fix.
+     - Open: the sine bench's model figures.
+   * - R8
+     - A first-stage pole at 1.2 times the unity-gain frequency leaves about
+       47 degrees at ff_hot.
+     - medium
+     - First-stage pole at least twice the unity-gain frequency, 10 pF of
+       decoupling.
+     - vcm bench with the sampling and conversion loads of two real DAC
+       halves: RESULT_R8.
+   * - R9
+     - 0.35 mV of comparator noise with a 0.5 LSB rollover sawtooth leaves
+       57.8 dB for the stretch SNDR.
+     - medium
+     - Comparator noise at most 0.25 mV rms at the worst corner.
+     - comparator_noise deck: RESULT_R9. The stretch row is open.
+   * - R10
+     - The benches need about 182 CPU minutes, 23 minutes of CI on 8 cores.
+     - medium
+     - Sine run within 6 minutes on one thread, 3-cycle first-decision steps
+       in the trim bisection.
+     - CPU times recorded in the README: RESULT_R10.
+   * - S1
+     - The bridge row uses the model's best code, so a broken tm = 10 search
+       that would set code 7 instead of 3 ships 1.7 LSB of rollover DNL
+       while the row passes.
+     - high
+     - The bridge_dnl row must use the code that the tester's tm = 10 search
+       finds on transistors at tt.
+     - Open: the tm = 10 transistor bench. The rule stands in the pending
+       list.
+   * - S2
+     - Feeding the model the transistors' sampled voltages cancels sampling
+       distortion in the comparison, so the agreement row passes while the
+       model is 1.1 bit optimistic.
+     - medium
+     - Feed the model the bench's input sine at the sampling instants, and
+       give it a sampling error from a bootstrap_switch run if they disagree.
+     - Open: the model bench. The rule stands in the pending list.
+   * - S3
+     - The 1.5 ns logic delay is neither simulated nor constrained, so routed
+       outputs at 3 ns leave the DAC 1.1 LSB short of settled.
+     - medium
+     - The benches delay every sequencer output but the comparator clock by
+       1.5 ns from the clock edge. The flow must constrain the routed
+       clock-to-output delay to 1.5 ns at the slow corner.
+     - Sine, zero and trim benches (simulated delay). Open: the flow script.
