@@ -1,0 +1,57 @@
+* VCM buffer
+
+.subckt vcm_amp inp inm ibias out vdd vss
+
+* mirror the bias current
+xbias ibias ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; takes the 2 uA bias, L=4u for low sink gds
+xtail tail ibias vss vss sg13_lv_nmos w=24u l=4u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u ; 6x, weak inversion leaves 0.05 V over Vdsat at ss_cold
+xsink out ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1x, second-stage current
+
+* compare inp with the output
+xinm diode inm tail vss sg13_lv_nmos w=24u l=2u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u ; L=2u: Vth 0.30 V at ss_cold, 48 um2 for offset
+xinp first inp tail vss sg13_lv_nmos w=24u l=2u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u ; L=2u: Vth 0.30 V at ss_cold, 48 um2 for offset
+
+* load the pair
+* The shunt diode takes a tenth of the first-stage current. It sets the gain
+* near 9 by a width ratio that tracks over corners, where the output
+* resistance of the long pair alone would give about 30 and move with temperature.
+xload diode diode vdd vdd sg13_lv_pmos w=15u l=1u ng=20 as=3.075p ad=2.85p ps=24.7u pd=22.6u ; 20 fingers, matches mirror plus shunt
+xmirror first diode vdd vdd sg13_lv_pmos w=13.5u l=1u ng=18 as=2.79p ad=2.565p ps=22.44u pd=20.34u ; 18 of the 20 load fingers
+xshunt first first vdd vdd sg13_lv_pmos w=1.5u l=1u ng=2 as=0.51p ad=0.285p ps=4.36u pd=2.26u ; 2 of the 20 load fingers
+
+* drive the output
+xdrive out first vdd vdd sg13_lv_pmos w=5.25u l=1u ng=7 as=1.11p ad=1.11p ps=8.96u pd=8.96u ; load current density at 2.15 uA, no systematic offset
+
+* compensate
+* The decoupling capacitor sets the dominant pole, so Cc only loads the
+* first-stage node. Keep it small and let Rz hide it above 20 MHz.
+xcc first zero cap_cmim w=4u l=4u ; 25 fF
+xrz zero out vss rppd w=0.5u l=600u b=0 ; 310 kohm, zero near the 20 MHz first-stage pole
+.ends vcm_amp
+
+.subckt vcm_buffer vrefp ibias vcm vdd vss
+
+* divide the reference
+xdivtop1 vrefp divtop2 vss rppd w=1u l=96u b=0 ; 25 kohm units, 5 uA from vrefp
+xdivtop2 divtop2 divtop3 vss rppd w=1u l=96u b=0
+xdivtop3 divtop3 divtop4 vss rppd w=1u l=96u b=0
+xdivtop4 divtop4 half vss rppd w=1u l=96u b=0
+xdivbot1 half divbot2 vss rppd w=1u l=96u b=0
+xdivbot2 divbot2 divbot3 vss rppd w=1u l=96u b=0
+xdivbot3 divbot3 divbot4 vss rppd w=1u l=96u b=0
+xdivbot4 divbot4 vss vss rppd w=1u l=96u b=0
+
+* filter the tap
+* Without it the tail swing reaches inp through the pair's gate capacitance
+* and the 50 kohm tap, a pole near 20 MHz. It also keeps reference kicks off inp.
+xfilter half vss cap_cmim w=26u l=26u ; 1 pF, 50 ns with the divider
+
+* buffer in unity gain
+xamp half vcm ibias vcm vdd vss vcm_amp
+
+* decouple the output
+xdecap1 vcm vss cap_cmim w=41u l=41u ; four 2.5 pF plates, 10 pF sets the dominant pole
+xdecap2 vcm vss cap_cmim w=41u l=41u
+xdecap3 vcm vss cap_cmim w=41u l=41u
+xdecap4 vcm vss cap_cmim w=41u l=41u
+.ends vcm_buffer
