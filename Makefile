@@ -7,6 +7,10 @@ SEED ?= 7
 PYTHON ?= python3
 CONFIG := signoff/arobridgesar.toml
 
+# keep the exit status of signoff through tee
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 .PHONY: all rtl sim trim test signoff check layout model datasheet clean
 
 all: rtl

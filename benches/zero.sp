@@ -48,7 +48,7 @@ xadc vinp vinn smp lrst shrt cclk
 + upn9 upn8 upn7 upn6 upn5 upn4 upn3 upn2 upn1 upn0 ctrim4 ctrim3 ctrim2 ctrim1 ctrim0 btrim2 btrim1 btrim0
 + outp outn vrefp ibias vdd 0 adc
 
-.options method=trap reltol=1e-3
+.options method=gear reltol=1e-3
 .tran 1n 1.84u
 
 .control

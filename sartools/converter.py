@@ -81,7 +81,7 @@ def converter_lines(corner, vinp, vinn, ctrim=16, btrim=3, test_mode=0):
         "xadc vinp vinn smp lrst shrt cclk",
         f"+ {park} {up} {upn} {trims} outp outn vrefp ibias vdd 0 adc",
         "",
-        ".options method=trap reltol=1e-3",
+        ".options method=gear reltol=1e-3",
     ]
     return lines
 

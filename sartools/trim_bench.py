@@ -3,6 +3,7 @@
 import argparse
 import os
 import sys
+import time
 from pathlib import Path
 
 from . import converter
@@ -141,6 +142,8 @@ def main(argv=None):
     print(f"offset_after_signed_mv = {after * 1e3:.4f}")
     print(f"ctrim_code = {code}")
     print(f"cosim_reversals = {shim_reversals((folder / 'shim.log').read_text())}")
+    # ngspice runs inside this process, so its CPU time is this process's
+    print(f"cpu_s = {time.process_time():.1f}")
     return 0
 
 

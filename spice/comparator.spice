@@ -15,20 +15,11 @@ xtail tail clkbuf vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.
 xinputp drainp inp tail vss sg13_lv_nmos w=3.4u l=0.7u ng=2 as=1.156p ad=0.646p ps=8.16u pd=4.16u ; L=0.7u: Vth 0.35 V at ss_cold, 29 fF gate
 xinputn drainn inn tail vss sg13_lv_nmos w=3.4u l=0.7u ng=2 as=1.156p ad=0.646p ps=8.16u pd=4.16u ; matches xinputp
 
-* bias the corner load
-* Tie the load channels to two long-channel thresholds above vss. The load gate then needs
-* a third threshold on top, so it turns on above about 1.1 V at ss_cold but 0.5 V at ff_hot.
-* Hot corners integrate longer for noise while the ss_cold decision stays fast.
-xloadup loadbias vss vdd vdd sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; under 1 uA pull-up
-xloaddiodeupper loadbias loadbias loadbiasmid vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sets engage point between corners
-xloaddiodelower loadbiasmid loadbiasmid vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches upper diode
-* Decouple to vdd, not vss. Each decision pulls loadbias down by about 0.2 V at
-* ff_hot, and a pmos cap gains inversion as it falls where an nmos cap would lose it.
-xloaddecouple vdd loadbias vdd vdd sg13_lv_pmos w=20u l=4u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u ; 0.9 pF keeps loadbias above vss
-
-* load the drains at fast corners
-xloadp loadbias drainp loadbias vss sg13_lv_nmos w=2.5u l=4u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u ; L=4u: best on/off ratio
-xloadn loadbias drainn loadbias vss sg13_lv_nmos w=2.5u l=4u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u ; matches xloadp
+* load the drains
+* A fixed load keeps the trip point free of the decision history. It sets the
+* trim step below 1 LSB at the hot corners, where the pair is fastest.
+xloadp drainp vss cap_cmim w=3u l=3u ; 14 fF, trim step and integration time
+xloadn drainn vss cap_cmim w=3u l=3u ; matches xloadp
 
 * regenerate
 xlatchnp latchp latchn drainp vss sg13_lv_nmos w=1u l=0.3u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u ; L=0.3u: Vth 0.41 V leaves pmos headroom
@@ -65,18 +56,18 @@ xtrimbufn0 trimbuf0 trimbar0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p 
 xtrimbufp0 trimbuf0 trimbar0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; same drive as trimbar0
 
 * trim the drain capacitance
-* A unit is the gate of a 0.15u by 0.25u nmos on a drain. Its channel counts while its
+* A unit is the gate of a 0.15u by 0.13u nmos on a drain. Its channel counts while its
 * source and drain sit at vss and drops out while they sit at vdd, so a 1 loads drainp.
-xtrimp4 trimbar4 drainp trimbar4 vss sg13_lv_nmos w=2.4u l=0.25u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u ; 16 units, 0.5 LSB step at tt
-xtrimn4 trimbuf4 drainn trimbuf4 vss sg13_lv_nmos w=2.4u l=0.25u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u ; 16 units
-xtrimp3 trimbar3 drainp trimbar3 vss sg13_lv_nmos w=1.2u l=0.25u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u ; 8 units
-xtrimn3 trimbuf3 drainn trimbuf3 vss sg13_lv_nmos w=1.2u l=0.25u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u ; 8 units
-xtrimp2 trimbar2 drainp trimbar2 vss sg13_lv_nmos w=0.6u l=0.25u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u ; 4 units
-xtrimn2 trimbuf2 drainn trimbuf2 vss sg13_lv_nmos w=0.6u l=0.25u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u ; 4 units
-xtrimp1 trimbar1 drainp trimbar1 vss sg13_lv_nmos w=0.3u l=0.25u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u ; 2 units
-xtrimn1 trimbuf1 drainn trimbuf1 vss sg13_lv_nmos w=0.3u l=0.25u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u ; 2 units
-xtrimp0 trimbar0 drainp trimbar0 vss sg13_lv_nmos w=0.15u l=0.25u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 1 unit
-xtrimn0 trimbuf0 drainn trimbuf0 vss sg13_lv_nmos w=0.15u l=0.25u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 1 unit
+xtrimp4 trimbar4 drainp trimbar4 vss sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u ; 16 units, 0.5 LSB step at tt
+xtrimn4 trimbuf4 drainn trimbuf4 vss sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u ; 16 units
+xtrimp3 trimbar3 drainp trimbar3 vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u ; 8 units
+xtrimn3 trimbuf3 drainn trimbuf3 vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u ; 8 units
+xtrimp2 trimbar2 drainp trimbar2 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u ; 4 units
+xtrimn2 trimbuf2 drainn trimbuf2 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u ; 4 units
+xtrimp1 trimbar1 drainp trimbar1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u ; 2 units
+xtrimn1 trimbuf1 drainn trimbuf1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u ; 2 units
+xtrimp0 trimbar0 drainp trimbar0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 1 unit
+xtrimn0 trimbuf0 drainn trimbuf0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 1 unit
 
 * sense the latch nodes
 * Keep these inverters between the latch and the hold gates. Driving the output stage from
