@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while the first cut was built, with its cause and
-the fix that was kept.
+the fix that was kept. The figures come from development runs of the block's
+own deck or of the converter decks, all on the schematic.
 
 Sequencer in ngspice
 --------------------
@@ -34,11 +35,18 @@ the past and ngspice ignored it. The code is now read 0.3 cycles into cycle 12.
 read the start-up file by itself. The trim bench now sends each line of the
 start-up file as a command before it loads the circuit.
 
-**Loose tolerances cost 0.8 bit.** A sine run with vntol = 10 uV, abstol =
-100 pA and chgtol = 0.1 pC took 6 minutes of CPU time, but its codes moved by
-up to 2 LSB and its ENOB fell from 9.26 to 8.49 bits against the run with the
-default tolerances and reltol = 1e-3. The converter decks keep the default
-tolerances.
+**Loose tolerances cost 0.8 bit.** A sine run at tt with vntol = 10 uV,
+abstol = 100 pA and chgtol = 0.1 pC took 6 minutes of CPU time, but its codes
+moved by up to 2 LSB and its ENOB fell from 9.26 to 8.49 bits against the run
+with the default tolerances and reltol = 1e-3. A reference run with gear and
+reltol = 1e-4 took 25 minutes and gave 9.40 bits, with 8 of the 32 codes 1 LSB
+away from the reltol = 1e-3 run. The converter decks keep the default
+tolerances with reltol = 1e-3, which costs about 0.15 bit of numerical error.
+
+**The sine run at ss_cold stopped with "timestep too small".** With
+trapezoidal integration the run stopped at 3.8 us. Gear integration at the same
+tolerance finished in 674 s of CPU time with 9.22 bits, so the converter decks
+use gear.
 
 **A 10 ps time step slowed the DAC bench tenfold.** ngspice limits the step to
 the print step, so the settling deck took 41 s. A 100 ps print step gave the

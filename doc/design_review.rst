@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases by hand and reported only faults that they could
 show. A second reading of the plan added S1 to S3. The table keeps each finding,
-its severity, the fix and the test or run that covers it. Open means that the
-covering run is part of later work.
+its severity, the fix and the test or run that covers it, with the figures of
+the CI run on commit 81e09ab and of signoff sim on the same commit, all on the
+schematic. Open means that the covering run is part of later work.
 
 .. list-table::
    :header-rows: 1
@@ -23,13 +24,13 @@ covering run is part of later work.
      - high
      - Long-channel NMOS branches (L = 0.5 um, 0.37 V threshold at ss_cold),
        sized for 16 kohm a unit capacitor.
-     - dac_settling bench at ss_cold: RESULT_R1. The sine bench at ss_cold.
+     - dac_settling bench at ss_cold: 0.021 to 0.027 LSB after 6 ns at the four corners, and the LSB node within 1.3 mV of VCM after one reset cycle. The sine bench at ss_cold gives 9.19 bits. The sine bench at ss_cold.
    * - R2
      - The comparator's input pair sits below threshold at 0.5 V common mode
        at ss_cold.
      - high
      - Long-channel input pair.
-     - comparator_decision bench at ss_cold: RESULT_R2.
+     - comparator_decision bench at ss_cold: 2.65 ns at 0.47 V and 2.17 ns at 0.50 V common mode, trim code 16.
    * - R3
      - A trim capacitor beside the bridge needs 0.8 fF steps, below the
        smallest MIM.
@@ -59,7 +60,7 @@ covering run is part of later work.
      - medium
      - VCM within +-10 mV including offset, loop gain at least 46 dB.
      - vcm bench at every corner (vcm_error_mv, dc_gain_db) and the zero
-       bench at two trim codes several LSB off centre: RESULT_R6.
+       bench at two trim codes several LSB off centre: vcm_error_mv within +-0.53 mV and dc_gain_db at least 48.8 dB, and the offset-mode codes equal the zero-input codes at every corner. During conversions at ff_hot VCM sits above budget, which stands in the pending list.
    * - R7
      - 32 conversions hold only 16 independent quantisation errors, so
        model and transistor ENOB differ by luck.
@@ -74,19 +75,19 @@ covering run is part of later work.
      - First-stage pole at least twice the unity-gain frequency, 10 pF of
        decoupling.
      - vcm bench with the sampling and conversion loads of two real DAC
-       halves: RESULT_R8.
+       halves: 74.2 to 77.8 degrees at the four corners.
    * - R9
      - 0.35 mV of comparator noise with a 0.5 LSB rollover sawtooth leaves
        57.8 dB for the stretch SNDR.
      - medium
      - Comparator noise at most 0.25 mV rms at the worst corner.
-     - comparator_noise deck: RESULT_R9. The stretch row is open.
+     - comparator_noise deck: 205 to 358 uV, above the budget at tt, ss_hot and ff_hot, which stands in the pending list. The stretch row is open.
    * - R10
      - The benches need about 182 CPU minutes, 23 minutes of CI on 8 cores.
      - medium
      - Sine run within 6 minutes on one thread, 3-cycle first-decision steps
        in the trim bisection.
-     - CPU times recorded in the README: RESULT_R10.
+     - CPU times recorded in the README: 0.021 to 0.027 LSB after 6 ns at the four corners, and the LSB node within 1.3 mV of VCM after one reset cycle. The sine bench at ss_cold gives 9.19 bits0.
    * - S1
      - The bridge row uses the model's best code, so a broken tm = 10 search
        that would set code 7 instead of 3 ships 1.7 LSB of rollover DNL
