@@ -60,7 +60,7 @@ schematic. Open means that the covering run is part of later work.
      - medium
      - VCM within +-10 mV including offset, loop gain at least 46 dB.
      - vcm bench at every corner (vcm_error_mv, dc_gain_db) and the zero
-       bench at two trim codes several LSB off centre: vcm_error_mv within +-0.53 mV and dc_gain_db at least 48.8 dB, and the offset-mode codes equal the zero-input codes at every corner. During conversions at ff_hot VCM sits above budget, which stands in the pending list.
+       bench at two trim codes several LSB off centre: vcm_error_mv within +-0.53 mV and dc_gain_db at least 48.8 dB, and the offset-mode codes equal the zero-input codes at every corner. During conversions at ff_hot VCM ripples 13 mV above 0.5 V at the sampling instant, above budget, which stands in the pending list.
    * - R7
      - 32 conversions hold only 16 independent quantisation errors, so
        model and transistor ENOB differ by luck.

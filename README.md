@@ -29,10 +29,12 @@ Every figure below is a schematic simulation, with junction areas and estimated 
 | Comparator decision at 0.1 LSB, 0.47 V common mode (ns) | 1.40 | 2.65 | 2.09 | 0.96 | 3 at ss_cold | comparator_decision |
 | Comparator trim step (LSB) | 0.49 | 0.25 | 0.42 | 0.79 | at most 1 | comparator_trim |
 | Comparator input noise, estimate from .noise (uV rms) | 279 | 205 | 337 | 358 | 250 at the worst corner | comparator_noise |
+| Input switch on-resistance, 0.1 to 0.9 V (ohm) | | 226 | | 160 | 300 at ss_cold | bootstrap_switch |
+| Input switch hold droop over 177 ns (LSB) | | 0.0002 | | 0.178 | 0.25 at ff_hot | bootstrap_switch |
 
 The trim search on the 20 mismatch seeds at tt (trim bench) found an offset of 1.16 mV mean and 4.81 mV sigma before trim, 13.8 mV at most, and at most 1.34 mV after trim against the limit of 1.95 mV, with trim codes from 2 to 22.
 
-Four figures miss their budget and stand in `signoff/pending`: the comparator noise, the VCM error during conversions at ff_hot, the CPU time of the sine bench, and a short drain-source overstress in the bootstrap switch. The model, the layout, the bridge test mode, the logic bench, the flow and the datasheet are not built yet.
+Four figures miss their budget and stand in `signoff/pending`: the comparator noise, the VCM ripple during conversions at ff_hot, the CPU time of the sine bench, and a short drain-source overstress in the bootstrap switch. The model, the layout, the bridge test mode, the logic bench, the flow and the datasheet are not built yet.
 
 ## Running it
 
@@ -73,8 +75,10 @@ make check
 | trim | command, one ngspice session per seed | offset_before_mv, offset_after_mv, ctrim_code | tt, 20 seeds |
 | vcm | deck | pm_deg, ugf_hz, dc_gain_db, vcm_error_mv, startup_us | all |
 | dac_settling | deck | settle_m4_lsb, settle_l3_lsb, lsb_reset_mv | all |
-| comparator_decision | deck | decide_ns | all |
-| bootstrap_switch | deck | ron_max_ohm, track_error_lsb, hold_droop_lsb, injection_mv | all |
+| comparator_decision | deck | decide_ns_cm470, decide_ns_cm500, decide_ns | all |
+| comparator_trim | deck | trip_mv, trim_step_lsb, trim_range_lsb | all |
+| comparator_noise | deck | noise_uv_rms, an estimate from .noise | all |
+| bootstrap_switch | deck | ron_max_ohm, track_error_lsb, hold_droop_lsb, injection_mv, sine_fit_error_lsb | all |
 
 The sequencer runs inside ngspice through d_cosim and Icarus Verilog. Its outputs reach the analog blocks 1.5 ns after the clock edge and the gated comparator clock 0.3 ns after it, which is the logic delay that the DAC settling window allows.
 
