@@ -48,6 +48,13 @@ trapezoidal integration the run stopped at 3.8 us. Gear integration at the same
 tolerance finished in 674 s of CPU time with 9.22 bits, so the converter decks
 use gear.
 
+**The loop-gain part of the VCM bench ran for over 20 minutes.** Its 1 GH and
+1 F loop-break parts pinned the time step. The bench shrinks them with alter
+before the transient, which takes about 30 s.
+
+**A comparator bench stopped with "timestep too small" at a clock edge.** Gear
+with reltol = 1e-4 needed chgtol = 1e-16 in the comparator decks.
+
 **A 10 ps time step slowed the DAC bench tenfold.** ngspice limits the step to
 the print step, so the settling deck took 41 s. A 100 ps print step gave the
 same settling figures in 4.6 s, and the converter decks use 1 ns.
