@@ -1,10 +1,8 @@
 """Sine bench: 32 coherent conversions of the whole converter on transistors."""
 
 import argparse
-import math
 import os
 import sys
-import time
 from pathlib import Path
 
 from . import converter
@@ -74,10 +72,8 @@ def main(argv=None):
 
     deck = folder / "sine.sp"
     deck.write_text(sine_deck(corner, arguments.ctrim, arguments.btrim))
-    began = time.process_time()
     try:
         log = run_ngspice(deck, folder)
-        elapsed = time.process_time() - began
         table = read_table(folder / "sine.dat")
         record, fit, power = measure(table, corner)
     except (SimulationError, WaveError, RecordError) as error:
