@@ -4,6 +4,8 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.2
 SEED ?= 7
+JOBS ?= 4
+CROSSING_BENCHES ?= dac_settling comparator_decision bootstrap_switch vcm sine
 PYTHON ?= python3
 CONFIG := signoff/arobridgesar.toml
 
@@ -11,7 +13,7 @@ CONFIG := signoff/arobridgesar.toml
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all rtl sim trim test signoff check layout model datasheet clean
+.PHONY: all rtl sim trim trim-sweep crossings test signoff check layout model datasheet clean
 
 all: rtl
 
@@ -27,6 +29,15 @@ sim: rtl
 
 trim: rtl
 	$(PYTHON) -m sartools.trim_bench --seed $(SEED)
+
+# the production trim on slow and fast wafers, outside CI
+trim-sweep: rtl
+	$(PYTHON) -m sartools.trim_sweep --process ss --vdd 1.2 --temp 27 --jobs $(JOBS)
+	$(PYTHON) -m sartools.trim_sweep --process ff --vdd 1.2 --temp 27 --jobs $(JOBS)
+
+# each block's shortest bench and the sine bench at the crossings of the ranges, outside CI
+crossings: rtl
+	$(PYTHON) -m sartools.crossings $(CROSSING_BENCHES) --jobs $(JOBS)
 
 test:
 	$(PYTHON) -m pytest -q tests

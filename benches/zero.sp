@@ -4,15 +4,15 @@ Offset test mode against zero input
 .include benches/sequencer.spice
 .model sar_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_cosim.vvp"] delay=0.3n
 
-* supply, reference and bias
-vdd vdd 0 {vdd}
-vref vrefp_source 0 {vrefp}
+* ramp the supply, reference and bias from 0 V
+vdd vdd 0 pwl(0 0 100n {vdd})
+vref vrefp_source 0 pwl(0 0 100n {vrefp})
 rref vrefp_source vrefp 10
 cref vrefp 0 100p
-ibias vdd ibias 2u
+ibias vdd ibias pwl(0 0 100n 2u)
 
 * zero differential input at 0.5 V through the source impedance
-vin in_source 0 0.5
+vin in_source 0 pwl(0 0 100n 0.5)
 rinp in_source vinp 50
 cinp vinp 0 5p
 rinn in_source vinn 50
@@ -22,15 +22,17 @@ cinn vinn 0 5p
 vclk clk_source 0 pulse(0 {vdd} 1n 100p 100p 7.59231n 15.3846n)
 rclk clk_source clk 50
 cclk clk 0 20f
-vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
+vrst rst_source 0 pwl(0 0 110n 0 110.1n {vdd})
+rrst rst_source rst_n 1k
+crst rst_n 0 100f
 
-* conversions start every 200 ns from 31.82 ns
+* conversions start every 200 ns from 124.13 ns, once the supplies are up
 * Conversion 0 warms up and 1 and 2 are normal at trim code 6, 3 and 4 are in
 * offset mode at code 6, 5 and 6 normal at code 25, 7 and 8 in offset mode at
 * code 25. Pins change 100 ns ahead of the conversion that takes them.
-vtm0 tm0_source 0 pwl(0 0 531.8n 0 531.9n {vdd} 931.8n {vdd} 931.9n 0 1331.8n 0 1331.9n {vdd})
-vcode_up code_up_source 0 pwl(0 0 931.8n 0 931.9n {vdd})
-vcode_down code_down_source 0 pwl(0 {vdd} 931.8n {vdd} 931.9n 0)
+vtm0 tm0_source 0 pwl(0 0 624.1n 0 624.2n {vdd} 1024.1n {vdd} 1024.2n 0 1424.1n 0 1424.2n {vdd})
+vcode_up code_up_source 0 pwl(0 0 1024.1n 0 1024.2n {vdd})
+vcode_down code_down_source 0 pwl(0 0 100n {vdd} 1024.1n {vdd} 1024.2n 0)
 rtm0 tm0_source tm0 1k
 ctm0 tm0 0 100f
 rcode_up code_up_source code_up 1k
@@ -49,9 +51,11 @@ xadc vinp vinn smp lrst shrt cclk
 + outp outn vrefp ibias vdd 0 adc
 
 .options method=gear reltol=1e-3
-.tran 1n 1.84u
+.tran 1n 1.932u
 
 .control
+* XSPICE parts lower trtol to 1 for the whole circuit, so set it back
+set xtrtol=7
 save v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 run
 set wr_singlescale

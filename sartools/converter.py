@@ -7,12 +7,22 @@ PERIOD = 1 / CLOCK_HZ
 CYCLES = 13
 CONVERSION = CYCLES * PERIOD
 FIRST_EDGE = 1e-9 + 50e-12
-RESET_RELEASE = 20e-9
-# the first conversion starts at the second rising edge after reset
-FIRST_START = FIRST_EDGE + 2 * PERIOD
 BIAS_CURRENT = 2e-6
 
+# Every source starts at 0 V and the supplies ramp up, so the operating point
+# at time 0 is the trivial one and the run shows start-up. The sequencer is
+# held in reset until the supplies are up.
+RAMP = 100e-9
+RESET_RELEASE = RAMP + 10e-9
+# the first conversion starts at the first rising edge after reset
+FIRST_START = FIRST_EDGE + (int((RESET_RELEASE - FIRST_EDGE) / PERIOD) + 1) * PERIOD
+
 DATA_BITS = [f"d{bit}" for bit in range(9, -1, -1)]
+
+# XSPICE parts make ngspice lower trtol to 1 for the whole circuit, which
+# doubles the time points. Put back ngspice's default, whose codes were checked
+# against a reltol = 1e-4 reference run.
+TRUNCATION_TOLERANCE = 7
 
 
 def conversion_start(index):
@@ -36,12 +46,12 @@ def converter_lines(corner, vinp, vinn, ctrim=16, btrim=3, test_mode=0):
         f".include {ROOT}/benches/sequencer.spice",
         sequencer_model(),
         "",
-        "* supply, reference and bias",
-        "vdd vdd 0 {vdd}",
-        "vref vrefp_source 0 {vrefp}",
+        "* ramp the supply, reference and bias",
+        f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
+        f"vref vrefp_source 0 pwl(0 0 {RAMP:g} {{vrefp}})",
         "rref vrefp_source vrefp 10",
         "cref vrefp 0 100p",
-        f"ibias vdd ibias {BIAS_CURRENT:g}",
+        f"ibias vdd ibias pwl(0 0 {RAMP:g} {BIAS_CURRENT:g})",
         "",
         "* inputs through the source impedance",
         f"vinp inp_source 0 {vinp}",
@@ -52,7 +62,7 @@ def converter_lines(corner, vinp, vinn, ctrim=16, btrim=3, test_mode=0):
         "cinn vinn 0 5p",
         "",
         "* clock and reset",
-        f"vclk clk_source 0 pulse(0 {{vdd}} 1n 100p 100p {PERIOD / 2 - 100e-12:.6g} {PERIOD:.6g})",
+        f"vclk clk_source 0 pulse(0 {{vdd}} {FIRST_EDGE - 50e-12:.6g} 100p 100p {PERIOD / 2 - 100e-12:.6g} {PERIOD:.6g})",
         "rclk clk_source clk 50",
         "cclk clk 0 20f",
         "* A tester can pull the reset low again through vrst_test.",

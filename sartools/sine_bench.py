@@ -8,7 +8,7 @@ from pathlib import Path
 from . import converter
 from .deck import ROOT, SimulationError, corner_from_environment, run_ngspice, shim_reversals
 from .sinefit import RecordError, fit_sine
-from .waves import WaveError, mean_power, read_codes, read_table
+from .waves import WaveError, mean_power, read_codes, read_table, sampled_deviation
 
 RECORD = 32
 CYCLES_IN_RECORD = 15
@@ -25,12 +25,13 @@ def sine_deck(corner, ctrim, btrim):
 
     stop = converter.conversion_start(WARM_UP + RECORD) + 3e-9
     saved = ["v(valid)"] + [f"v({bit})" for bit in converter.DATA_BITS]
-    saved += ["v(smp)", "v(xadc.topp)", "v(xadc.topn)", "i(vdd)", "i(vref)"]
+    saved += ["v(smp)", "v(xadc.vcm)", "v(xadc.topp)", "v(xadc.topn)", "i(vdd)", "i(vref)"]
     lines += [
         f".tran 1n {stop:.6g}",
         "",
         ".control",
         "save " + " ".join(saved),
+        f"set xtrtol={converter.TRUNCATION_TOLERANCE}",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -53,7 +54,8 @@ def measure(table, corner):
     start = converter.conversion_start(WARM_UP)
     stop = converter.conversion_start(WARM_UP + RECORD)
     power = mean_power(table, {"i(vdd)": corner.vdd, "i(vref)": corner.vrefp}, start, stop)
-    return record, fit, power
+    vcm_error, vcm_mean, _ = sampled_deviation(table, "v(xadc.vcm)", "v(smp)", corner.vdd, start, stop)
+    return record, fit, power, vcm_error, vcm_mean
 
 
 def main(argv=None):
@@ -75,7 +77,7 @@ def main(argv=None):
     try:
         log = run_ngspice(deck, folder)
         table = read_table(folder / "sine.dat")
-        record, fit, power = measure(table, corner)
+        record, fit, power, vcm_error, vcm_mean = measure(table, corner)
     except (SimulationError, WaveError, RecordError) as error:
         print(f"sine bench failed: {error}", file=sys.stderr)
         return 1
@@ -87,6 +89,8 @@ def main(argv=None):
     print(f"sndr_db = {fit['sinad_db']:.3f}")
     print(f"sfdr_db = {fit['sfdr_db']:.3f}")
     print(f"power_uw = {power * 1e6:.3f}")
+    print(f"vcm_sample_error_mv = {abs(vcm_error) * 1e3:.3f}")
+    print(f"vcm_mean_v = {vcm_mean:.4f}")
     print(f"amplitude_lsb = {fit['amplitude']:.3f}")
     print(f"cpu_s = {cpu.children_user + cpu.children_system:.1f}")
     print(f"cosim_reversals = {shim_reversals(log)}")

@@ -15,19 +15,32 @@ def checked_code(value):
     return value
 
 
-def search_trim(offset_code, bits=TRIM_BITS):
+def checked_bit(value, where):
+    if not isinstance(value, bool):
+        raise TrimError(f"decision {value!r} {where} is not a bit")
+    return value
+
+
+def search_trim(offset_code, bits=TRIM_BITS, decides_high=None):
     """Comparator trim code that puts the offset-mode code at the 511/512 boundary.
 
     offset_code(c) converts once with the top plates shorted and trim code c.
     A larger trim code raises the comparator's trip point, so a code of 512 or
-    more asks for a larger trim code. The search sets one bit a conversion,
-    then compares the two codes on either side of the boundary, 7 conversions
-    in all.
+    more asks for a larger trim code. The search sets one bit a step, then
+    compares the two codes on either side of the boundary.
+
+    decides_high(c), where given, takes the first decision of an offset-mode
+    conversion alone, which is bit 9 of its code, so each bit costs a short
+    frame and only the last two steps are whole conversions.
     """
+    if decides_high is None:
+        def decides_high(code):
+            return checked_code(offset_code(code)) >= MIDDLE
+
     code = 0
     for bit in reversed(range(bits)):
         trial = code | 1 << bit
-        if checked_code(offset_code(trial)) >= MIDDLE:
+        if checked_bit(decides_high(trial), f"at trim {trial}"):
             code = trial
 
     top = (1 << bits) - 1
@@ -49,10 +62,7 @@ def bisect_trip(decides_high, bracket, steps):
     low, high = -bracket, bracket
     for _ in range(steps):
         middle = (low + high) / 2
-        answer = decides_high(middle)
-        if not isinstance(answer, bool):
-            raise TrimError(f"decision {answer!r} at {middle:.6g} is not a bit")
-        if answer:
+        if checked_bit(decides_high(middle), f"at {middle:.6g}"):
             high = middle
         else:
             low = middle

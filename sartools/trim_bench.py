@@ -16,16 +16,21 @@ START_CODE = 16
 TRIP_BRACKET = 0.032
 TRIP_STEPS = 10
 COMMON_MODE = 0.5
+# wait for VCM to settle after the supply ramp before the first frame
+SETTLE = 200e-9
 
 
 class Tester:
-    """Drives the converter's pins in one ngspice session, so the mismatch draw is kept."""
+    """Drives the converter's pins in one ngspice session, so the mismatch draw is kept.
+
+    Every search step is a frame that pulses the reset for one cycle with its
+    pins set, so the conversion that follows starts at a known edge.
+    """
 
     def __init__(self, session, corner):
         self.session = session
         self.vdd = corner.vdd
-        self.next_start = converter.FIRST_START
-        self.edge = None
+        self.edge = round((converter.FIRST_START + SETTLE - converter.FIRST_EDGE) / converter.PERIOD)
 
     def pins(self, ctrim=None, test_mode=None, differential=None, reset=None):
         commands = []
@@ -43,41 +48,37 @@ class Tester:
         for command in commands:
             self.session.command(command)
 
-    def convert(self, ctrim, test_mode):
-        """One whole conversion, its pins set half a cycle before it starts.
+    def frame(self, cycles, **pins):
+        """Reset with the pins set, then run until the given cycle of the conversion.
 
-        The code is read 0.3 cycles into cycle 12, after the data loads and
-        before the next conversion's pins change.
+        Cycle 0 starts at the second rising edge after the reset is asserted.
+        The run stops 0.45 cycles after the rising edge of the last cycle,
+        while the comparator holds its decision and after the data loads.
         """
-        start = self.next_start
-        self.session.run_until(start - converter.PERIOD / 2)
-        self.pins(ctrim=ctrim, test_mode=test_mode)
-        self.session.run_until(start + 12.3 * converter.PERIOD)
+        self.session.run_until(self.rising(self.edge) + 0.45 * converter.PERIOD)
+        self.pins(reset=True, **pins)
+        self.session.run_until(self.rising(self.edge + 1) + 0.3 * converter.PERIOD)
+        self.pins(reset=False)
+        self.edge += 2 + cycles
+        self.session.run_until(self.rising(self.edge) + 0.45 * converter.PERIOD)
+
+    def convert(self, ctrim, test_mode):
+        """One whole conversion, read in cycle 12."""
+        self.frame(12, ctrim=ctrim, test_mode=test_mode, differential=0.0)
         code = 0
         for bit in converter.DATA_BITS:
             level = self.session.last(f"v({bit})") / self.vdd
             if 0.1 < level < 0.9:
-                raise SimulationError(f"{bit} is undecided after the conversion at {start:.4g} s")
+                raise SimulationError(f"{bit} is undecided after the conversion at edge {self.edge}")
             code = 2 * code + int(level > 0.5)
-        self.next_start = start + converter.CONVERSION
         return code
 
-    def first_decision(self, differential, ctrim):
-        """Reset, sample a DC input and return the first decision, in 4 cycles."""
-        if self.edge is None:
-            # start just after the last conversion's valid cycle
-            self.edge = round((self.next_start - converter.FIRST_EDGE) / converter.PERIOD)
-            self.session.run_until(self.rising(self.edge) + 0.45 * converter.PERIOD)
-        self.pins(ctrim=ctrim, differential=differential, test_mode=0, reset=True)
-        self.session.run_until(self.rising(self.edge + 1) + 0.3 * converter.PERIOD)
-        self.pins(reset=False)
-
-        # cycle 0 and 1 track, cycle 2 decides while the clock is high
-        self.edge += 4
-        self.session.run_until(self.rising(self.edge) + 0.45 * converter.PERIOD)
+    def first_decision(self, ctrim, test_mode=0, differential=0.0):
+        """The decision of cycle 2, on the sampled input or on the shorted plates."""
+        self.frame(2, ctrim=ctrim, test_mode=test_mode, differential=differential)
         level = self.session.last("v(outp)") / self.vdd
         if 0.1 < level < 0.9:
-            raise SimulationError(f"the comparator is undecided at {differential * 1e3:.4f} mV")
+            raise SimulationError(f"the comparator is undecided at {differential * 1e3:.4f} mV, mode {test_mode}")
         return level > 0.5
 
     @staticmethod
@@ -116,19 +117,25 @@ def main(argv=None):
     try:
         session.start_up(os.environ["SPICE_USERINIT_DIR"])
         session.load(trim_deck(corner))
+        session.command(f"set xtrtol={converter.TRUNCATION_TOLERANCE}")
 
-        # search the trim code from offset-mode conversions
+        # search the trim code on offset-mode decisions, then two conversions
+        def decides_high(code):
+            result = tester.first_decision(code, test_mode=1)
+            print(f"  ctrim {code:2d}: offset-mode decision {int(result)}")
+            return result
+
         def offset_code(code):
             result = tester.convert(code, test_mode=1)
             print(f"  ctrim {code:2d}: offset-mode code {result}")
             return result
 
-        code = search_trim(offset_code)
+        code = search_trim(offset_code, decides_high=decides_high)
 
         # measure the offset on the normal path, untrimmed and trimmed
-        before = bisect_trip(lambda x: tester.first_decision(x, START_CODE), TRIP_BRACKET, TRIP_STEPS)
+        before = bisect_trip(lambda x: tester.first_decision(START_CODE, differential=x), TRIP_BRACKET, TRIP_STEPS)
         print(f"offset before trim, code {START_CODE}: {before * 1e3:.4f} mV")
-        after = bisect_trip(lambda x: tester.first_decision(x, code), TRIP_BRACKET, TRIP_STEPS)
+        after = bisect_trip(lambda x: tester.first_decision(code, differential=x), TRIP_BRACKET, TRIP_STEPS)
     except (SimulationError, TrimError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         return 1

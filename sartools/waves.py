@@ -95,3 +95,27 @@ def mean_power(table, sources, start, stop):
         window_current = np.concatenate([[sample(time, current, start)], current[inside], [sample(time, current, stop)]])
         total += -volts * np.trapezoid(window_current, window_time)
     return total / (stop - start)
+
+
+def sampled_deviation(table, node, strobe, supply, start, stop):
+    """Worst deviation of a node from its mean over a window, at each fall of a strobe.
+
+    The mean is the time average of the node over the window, and the node is
+    read at every fall of the strobe through half the supply inside it.
+    """
+    time = column(table, "time")
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    falls = crossings(time, column(table, strobe), supply / 2, rising=False)
+    falls = falls[(falls >= start) & (falls <= stop)]
+    if falls.size == 0:
+        raise WaveError(f"{strobe} never falls between {start:.4g} and {stop:.4g} s")
+
+    values = column(table, node)
+    inside = (time >= start) & (time <= stop)
+    window_time = np.concatenate([[start], time[inside], [stop]])
+    window_values = np.concatenate([[sample(time, values, start)], values[inside], [sample(time, values, stop)]])
+    mean = np.trapezoid(window_values, window_time) / (stop - start)
+    deviations = sample(time, values, falls) - mean
+    worst = int(np.argmax(np.abs(deviations)))
+    return deviations[worst], mean, falls.size

@@ -1,27 +1,41 @@
 * Bridge DAC half
 
-* Three-way bottom-plate switch with its driver. Every switch width scales
-* with the number of unit capacitors on the plate, so each group settles with
-* the same time constant. The reference and ground paths are stacked pairs, so
-* two inverters decode them.
+* Three-way bottom-plate switch
+
+* Every switch width scales with the number of unit capacitors on the plate,
+* so each group settles with the same time constant. The ground stack is
+* enabled only while the VCM gate is low, and the VCM gate rises only once
+* that enable has fallen (break before make). The reference stack's PMOS
+* shares the VCM gate, so the VCM NMOS turns off above 0.5 V plus its
+* threshold before the PMOS turns on below vrefp less its threshold.
 .subckt dac_switch bot park up vrefp vcm vdd vss units=1 drive=1
 
-* park and up inverters
-xparkbn parkb park vss vss sg13_lv_nmos w={drive*0.3u} l=0.13u as={drive*0.102p} ad={drive*0.102p} ps={2*(drive*0.3u+0.34u)} pd={2*(drive*0.3u+0.34u)} ; doubled for the 8C and 16C groups
-xparkbp parkb park vdd vdd sg13_lv_pmos w={drive*0.6u} l=0.13u as={drive*0.204p} ad={drive*0.204p} ps={2*(drive*0.6u+0.34u)} pd={2*(drive*0.6u+0.34u)} ; twice the NMOS for mobility
-xupbn upb up vss vss sg13_lv_nmos w={drive*0.3u} l=0.13u as={drive*0.102p} ad={drive*0.102p} ps={2*(drive*0.3u+0.34u)} pd={2*(drive*0.3u+0.34u)} ; drives one gate of each stack
+* invert park and up
+xparkbn parkb park vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; one small NOR input
+xparkbp parkb park vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for mobility
+xupbn upb up vss vss sg13_lv_nmos w={drive*0.3u} l=0.13u as={drive*0.102p} ad={drive*0.102p} ps={2*(drive*0.3u+0.34u)} pd={2*(drive*0.3u+0.34u)} ; one gate of each stack
 xupbp upb up vdd vdd sg13_lv_pmos w={drive*0.6u} l=0.13u as={drive*0.204p} ad={drive*0.204p} ps={2*(drive*0.6u+0.34u)} pd={2*(drive*0.6u+0.34u)} ; twice the NMOS for mobility
 
-* park buffer for the VCM gate and the reference stack
-xparkn parked parkb vss vss sg13_lv_nmos w={drive*0.6u} l=0.13u as={drive*0.204p} ad={drive*0.204p} ps={2*(drive*0.6u+0.34u)} pd={2*(drive*0.6u+0.34u)} ; 60 fF of switch gates on the 16C group
-xparkp parked parkb vdd vdd sg13_lv_pmos w={drive*1.2u} l=0.13u as={drive*0.408p} ad={drive*0.408p} ps={2*(drive*1.2u+0.34u)} pd={2*(drive*1.2u+0.34u)} ; rises fast to turn the VCM branch on
+* VCM gate, high while parked and the ground enable is low
+xvcmgn1 vcmg parkb vss vss sg13_lv_nmos w={drive*0.6u} l=0.13u as={drive*0.204p} ad={drive*0.204p} ps={2*(drive*0.6u+0.34u)} pd={2*(drive*0.6u+0.34u)} ; fast fall turns the VCM branch off
+xvcmgn2 vcmg gnden vss vss sg13_lv_nmos w={drive*0.6u} l=0.13u as={drive*0.204p} ad={drive*0.204p} ps={2*(drive*0.6u+0.34u)} pd={2*(drive*0.6u+0.34u)} ; same as xvcmgn1
+xvcmgp1 vcmgmid parkb vdd vdd sg13_lv_pmos w={drive*1.2u} l=0.13u as={drive*0.408p} ad={drive*0.408p} ps={2*(drive*1.2u+0.34u)} pd={2*(drive*1.2u+0.34u)} ; series pair, 60 fF of gates on 16C
+xvcmgp2 vcmg gnden vcmgmid vdd sg13_lv_pmos w={drive*1.2u} l=0.13u as={drive*0.408p} ad={drive*0.408p} ps={2*(drive*1.2u+0.34u)} pd={2*(drive*1.2u+0.34u)} ; same as xvcmgp1
+
+* ground enable, high once unparked and the VCM gate is low
+xgndenn1 gnden park vss vss sg13_lv_nmos w={drive*0.3u} l=0.13u as={drive*0.102p} ad={drive*0.102p} ps={2*(drive*0.3u+0.34u)} pd={2*(drive*0.3u+0.34u)} ; fall is not timed
+xgndenn2 gnden vcmg vss vss sg13_lv_nmos w={drive*0.3u} l=0.13u as={drive*0.102p} ad={drive*0.102p} ps={2*(drive*0.3u+0.34u)} pd={2*(drive*0.3u+0.34u)} ; same as xgndenn1
+xgndenp1 gndenmid park vdd vdd sg13_lv_pmos w={drive*1.2u} l=0.13u as={drive*0.408p} ad={drive*0.408p} ps={2*(drive*1.2u+0.34u)} pd={2*(drive*1.2u+0.34u)} ; series pair, rise starts the settling
+xgndenp2 gnden vcmg gndenmid vdd sg13_lv_pmos w={drive*1.2u} l=0.13u as={drive*0.408p} ad={drive*0.408p} ps={2*(drive*1.2u+0.34u)} pd={2*(drive*1.2u+0.34u)} ; same as xgndenp1
 
 * switches
-xref1 bot parked refmid vdd sg13_lv_pmos w={units*1u} l=0.13u as={units*0.34p} ad={units*0.34p} ps={2*(units*1u+0.34u)} pd={2*(units*1u+0.34u)} ; stacked, twice the width of one switch
-xref2 refmid upb vrefp vdd sg13_lv_pmos w={units*1u} l=0.13u as={units*0.34p} ad={units*0.34p} ps={2*(units*1u+0.34u)} pd={2*(units*1u+0.34u)} ; 5.8 kohm a unit at ss_cold with xref1, 0.15 ns with 25 fF
-xgnd1 bot parkb gndmid vss sg13_lv_nmos w={units*0.6u} l=0.13u as={units*0.204p} ad={units*0.204p} ps={2*(units*0.6u+0.34u)} pd={2*(units*0.6u+0.34u)} ; stacked, twice the width of one switch
+* The reference stack sits in its own n-well on vrefp, so with vrefp up and vdd
+* still down no junction of the stack conducts from vrefp into vdd.
+xref1 bot vcmg refmid vrefp sg13_lv_pmos w={units*1u} l=0.13u as={units*0.34p} ad={units*0.34p} ps={2*(units*1u+0.34u)} pd={2*(units*1u+0.34u)} ; stacked, twice the width of one switch
+xref2 refmid upb vrefp vrefp sg13_lv_pmos w={units*1u} l=0.13u as={units*0.34p} ad={units*0.34p} ps={2*(units*1u+0.34u)} pd={2*(units*1u+0.34u)} ; 5.8 kohm a unit at ss_cold with xref1, 0.15 ns with 25 fF
+xgnd1 bot gnden gndmid vss sg13_lv_nmos w={units*0.6u} l=0.13u as={units*0.204p} ad={units*0.204p} ps={2*(units*0.6u+0.34u)} pd={2*(units*0.6u+0.34u)} ; stacked, twice the width of one switch
 xgnd2 gndmid upb vss vss sg13_lv_nmos w={units*0.6u} l=0.13u as={units*0.204p} ad={units*0.204p} ps={2*(units*0.6u+0.34u)} pd={2*(units*0.6u+0.34u)} ; 3.5 kohm a unit at ss_cold with xgnd1
-xvcm bot parked vcm vss sg13_lv_nmos w={units*0.6u} l=0.5u as={units*0.204p} ad={units*0.204p} ps={2*(units*0.6u+0.34u)} pd={2*(units*0.6u+0.34u)} ; L=0.5u: Vth 0.37 V, 16 kohm a unit at 0.5 V, ss_cold
+xvcm bot vcmg vcm vss sg13_lv_nmos w={units*0.6u} l=0.5u as={units*0.204p} ad={units*0.204p} ps={2*(units*0.6u+0.34u)} pd={2*(units*0.6u+0.34u)} ; L=0.5u: Vth 0.37 V, 16 kohm a unit at 0.5 V, ss_cold
 .ends dac_switch
 
 .subckt dac_half top lsb park_m4 park_m3 park_m2 park_m1 park_m0 park_l3 park_l2 park_l1 park_l0 park_d

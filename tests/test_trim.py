@@ -78,3 +78,36 @@ def test_bisection_fails_outside_the_bracket(trip):
 def test_bisection_refuses_a_non_bit():
     with pytest.raises(TrimError):
         bisect_trip(lambda x: 1, 0.032, 10)
+
+
+def first_decisions(offset_code, calls):
+    """Bit 9 of the offset-mode code, as a short frame would give it."""
+    def decides_high(code):
+        calls.append(code)
+        return offset_code(code) >= 512
+    return decides_high
+
+
+@pytest.mark.parametrize("untrimmed", [-6.0 * LSB, -1.3 * LSB, 0.2 * LSB, 2.7 * LSB, 7.1 * LSB])
+def test_decision_search_agrees_with_the_conversion_search(untrimmed):
+    offset_code = part(untrimmed, 0.5 * LSB)
+    decisions = []
+    assert search_trim(offset_code, decides_high=first_decisions(offset_code, decisions)) == search_trim(offset_code)
+    assert len(decisions) == 5
+
+
+def test_decision_search_converts_twice():
+    conversions = []
+
+    def offset_code(code):
+        conversions.append(code)
+        return part(1.0 * LSB, 0.5 * LSB)(code)
+
+    search_trim(offset_code, decides_high=first_decisions(part(1.0 * LSB, 0.5 * LSB), []))
+    assert len(conversions) == 2
+
+
+@pytest.mark.parametrize("bad", [None, 1, "1", 0.0])
+def test_decision_search_refuses_a_non_bit(bad):
+    with pytest.raises(TrimError):
+        search_trim(part(0.0, 0.5 * LSB), decides_high=lambda code: bad)

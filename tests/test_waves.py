@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sartools.waves import WaveError, crossings, mean_power, read_codes, read_table
+from sartools.waves import WaveError, crossings, mean_power, read_codes, read_table, sampled_deviation
 
 SUPPLY = 1.2
 
@@ -96,3 +96,47 @@ def test_power_window_outside_run_fails(tmp_path):
     write_table(tmp_path / "power.dat", {"time": time, "i(vdd)": -np.ones_like(time)})
     with pytest.raises(WaveError):
         mean_power(read_table(tmp_path / "power.dat"), {"i(vdd)": 1.2}, 0.5e-6, 2e-6)
+
+
+def strobed_node(offsets, period=200e-9):
+    """A node at 0.5 V that steps by each offset for 10 ns around the fall of a strobe."""
+    time = np.arange(0, period * len(offsets), 0.1e-9)
+    slot = np.minimum((time // period).astype(int), len(offsets) - 1)
+    within = time - slot * period
+    strobe = np.where(within < 50e-9, SUPPLY, 0.0)
+    node = 0.5 + np.where((within > 45e-9) & (within < 55e-9), np.array(offsets)[slot], 0.0)
+    return {"time": time, "v(strobe)": strobe, "v(node)": node}
+
+
+@pytest.mark.parametrize("offsets, worst", [([0.004, -0.012, 0.002], -0.012), ([-0.003, 0.009, 0.012], 0.012)])
+def test_sampled_deviation_finds_the_worst_sample(tmp_path, offsets, worst):
+    write_table(tmp_path / "t.dat", strobed_node(offsets))
+    table = read_table(tmp_path / "t.dat")
+    deviation, mean, count = sampled_deviation(table, "v(node)", "v(strobe)", SUPPLY, 0, 590e-9)
+    assert count == 3
+    # the steps last 10 ns of each 200 ns, so the mean moves only slightly
+    assert mean == pytest.approx(0.5 + sum(offsets) * 10 / 590, abs=2e-5)
+    assert deviation == pytest.approx(worst - (mean - 0.5), abs=1e-4)
+
+
+def test_sampled_deviation_reads_at_the_fall_not_the_rise(tmp_path):
+    columns = strobed_node([0.01, 0.01])
+    columns["v(strobe)"] = SUPPLY - columns["v(strobe)"]
+    write_table(tmp_path / "t.dat", columns)
+    table = read_table(tmp_path / "t.dat")
+    deviation, _, _ = sampled_deviation(table, "v(node)", "v(strobe)", SUPPLY, 0, 390e-9)
+    assert abs(deviation) < 1e-3
+
+
+def test_sampled_deviation_needs_a_strobe(tmp_path):
+    columns = strobed_node([0.01])
+    columns["v(strobe)"] = np.zeros_like(columns["time"])
+    write_table(tmp_path / "t.dat", columns)
+    with pytest.raises(WaveError):
+        sampled_deviation(read_table(tmp_path / "t.dat"), "v(node)", "v(strobe)", SUPPLY, 0, 190e-9)
+
+
+def test_sampled_deviation_needs_the_node(tmp_path):
+    write_table(tmp_path / "t.dat", strobed_node([0.01]))
+    with pytest.raises(WaveError):
+        sampled_deviation(read_table(tmp_path / "t.dat"), "v(vcm)", "v(strobe)", SUPPLY, 0, 190e-9)
