@@ -1,98 +1,225 @@
 Bootstrap switch sampling bench
 
-* Feed the supplies and sample clocks
-* Give the fixed-input cases a single track pulse, so their hold lasts to the end of the run.
-vsup vdd 0 {vdd}
-vsup_sine vdd_sine 0 {vdd}
-vsmp smp 0 pulse(0 {vdd} 10n 100p 100p 23n 1)
-vsmp_sine smp_sine 0 pulse(0 {vdd} 10n 100p 100p 23n 200n)
+* ramp the supplies from 0 V
+* The tone switches have a supply of their own, so that its current gives their power.
+vsupply vdd_source 0 pwl(0 0 10n {vdd})
+rsupply vdd_source vdd 10
+csupply vdd 0 100p
+vsupply_sine vdd_sine_source 0 pwl(0 0 10n {vdd})
+rsupply_sine vdd_sine_source vdd_sine 10
+csupply_sine vdd_sine 0 100p
 
-* Step the input to the opposite extreme after the sampling edge
-vsrc_low src_low 0 pwl(0 0.1 37n 0.1 38n 0.9)
-rsrc_low src_low pin_low 50
+* clock the switches every 200 ns
+* smp is high for 1.5 clock cycles and falls at 43.1 ns plus a multiple of 200 ns.
+vsmp smp_source 0 pulse(0 {vdd} 20n 100p 100p 23n 200n)
+rsmp smp_source smp 50
+csmp smp 0 20f
+
+* track each extreme after the opposite one
+* Frame 0 presets the top plate at the far end of 0 to 1 V, frame 1 tracks the
+* level under test, and 4 ns after its sampling edge the input steps across the
+* range to show the feedthrough.
+vsource_low source_low 0 pwl(0 0 10n 1.0 120n 1.0 121n 0.1 247n 0.1 248n 0.9)
+rsource_low source_low pin_low 50
 xcpin_low pin_low 0 cap_cmim w=57.74u l=57.74u
 xcdac_low out_low 0 cap_cmim w=23.09u l=23.09u
-ccmp_low out_low 0 30f
+ccomparator_low out_low 0 30f
 xsw_low pin_low out_low smp vdd 0 bootstrap_switch
 
-vsrc_high src_high 0 pwl(0 0.9 37n 0.9 38n 0.1)
-rsrc_high src_high pin_high 50
+vsource_high source_high 0 pwl(0 0 120n 0 121n 0.9 247n 0.9 248n 0.1)
+rsource_high source_high pin_high 50
 xcpin_high pin_high 0 cap_cmim w=57.74u l=57.74u
 xcdac_high out_high 0 cap_cmim w=23.09u l=23.09u
-ccmp_high out_high 0 30f
+ccomparator_high out_high 0 30f
 xsw_high pin_high out_high smp vdd 0 bootstrap_switch
 
-* Hold the input at mid range from both starting extremes
-vsrc_mid_up src_mid_up 0 0.5
-rsrc_mid_up src_mid_up pin_mid_up 50
+* track mid range from both ends
+vsource_mid_up source_mid_up 0 pwl(0 0 120n 0 121n 0.5)
+rsource_mid_up source_mid_up pin_mid_up 50
 xcpin_mid_up pin_mid_up 0 cap_cmim w=57.74u l=57.74u
 xcdac_mid_up out_mid_up 0 cap_cmim w=23.09u l=23.09u
-ccmp_mid_up out_mid_up 0 30f
+ccomparator_mid_up out_mid_up 0 30f
 xsw_mid_up pin_mid_up out_mid_up smp vdd 0 bootstrap_switch
 
-vsrc_mid_down src_mid_down 0 0.5
-rsrc_mid_down src_mid_down pin_mid_down 50
+vsource_mid_down source_mid_down 0 pwl(0 0 10n 1.0 120n 1.0 121n 0.5)
+rsource_mid_down source_mid_down pin_mid_down 50
 xcpin_mid_down pin_mid_down 0 cap_cmim w=57.74u l=57.74u
 xcdac_mid_down out_mid_down 0 cap_cmim w=23.09u l=23.09u
-ccmp_mid_down out_mid_down 0 30f
+ccomparator_mid_down out_mid_down 0 30f
 xsw_mid_down pin_mid_down out_mid_down smp vdd 0 bootstrap_switch
 
-* Preset the top plates to the far ends of 0 to 1 V
-* Pull them with a conductance that is gone by 4.1 ns, because .ic is lost whenever the operating point falls back to a transient one.
-vpreset preset 0 pwl(0 1 4n 1 4.1n 0)
-bpreset_low out_low 0 i=10m*v(preset)*(v(out_low) - 1.0)
-bpreset_high out_high 0 i=10m*v(preset)*v(out_high)
-bpreset_mid_up out_mid_up 0 i=10m*v(preset)*v(out_mid_up)
-bpreset_mid_down out_mid_down 0 i=10m*v(preset)*(v(out_mid_down) - 1.0)
-
-* Pull a test current through the closed switch
-vsrc_r1 src_r1 0 0.1
-rsrc_r1 src_r1 pin_r1 50
+* pull a test current through the closed switch in frame 1
+vsource_r1 source_r1 0 pwl(0 0 10n 0.1)
+rsource_r1 source_r1 pin_r1 50
 xcpin_r1 pin_r1 0 cap_cmim w=57.74u l=57.74u
 xcdac_r1 out_r1 0 cap_cmim w=23.09u l=23.09u
-iload_r1 out_r1 0 pwl(0 0 14n 0 15n 20u 32n 20u 32.5n 0)
+iload_r1 out_r1 0 pwl(0 0 224n 0 225n 20u 242n 20u 242.5n 0)
 xsw_r1 pin_r1 out_r1 smp vdd 0 bootstrap_switch
 
-vsrc_r5 src_r5 0 0.5
-rsrc_r5 src_r5 pin_r5 50
+vsource_r5 source_r5 0 pwl(0 0 10n 0.5)
+rsource_r5 source_r5 pin_r5 50
 xcpin_r5 pin_r5 0 cap_cmim w=57.74u l=57.74u
 xcdac_r5 out_r5 0 cap_cmim w=23.09u l=23.09u
-iload_r5 out_r5 0 pwl(0 0 14n 0 15n 20u 32n 20u 32.5n 0)
+iload_r5 out_r5 0 pwl(0 0 224n 0 225n 20u 242n 20u 242.5n 0)
 xsw_r5 pin_r5 out_r5 smp vdd 0 bootstrap_switch
 
-vsrc_r9 src_r9 0 0.9
-rsrc_r9 src_r9 pin_r9 50
+vsource_r9 source_r9 0 pwl(0 0 10n 0.9)
+rsource_r9 source_r9 pin_r9 50
 xcpin_r9 pin_r9 0 cap_cmim w=57.74u l=57.74u
 xcdac_r9 out_r9 0 cap_cmim w=23.09u l=23.09u
-iload_r9 out_r9 0 pwl(0 0 14n 0 15n 20u 32n 20u 32.5n 0)
+iload_r9 out_r9 0 pwl(0 0 224n 0 225n 20u 242n 20u 242.5n 0)
 xsw_r9 pin_r9 out_r9 smp vdd 0 bootstrap_switch
 
-* Sample the converter test tone for 32 conversions
-vsrc_sine src_sine 0 sin(0.5 0.4 2.34375meg)
-rsrc_sine src_sine pin_sine 50
-xcpin_sine pin_sine 0 cap_cmim w=57.74u l=57.74u
-xcdac_sine out_sine 0 cap_cmim w=23.09u l=23.09u
-ccmp_sine out_sine 0 30f
-xsw_sine pin_sine out_sine smp_sine vdd_sine 0 bootstrap_switch
+* sample the converter's test tone in frames 1 to 4 on eight switches
+* Switch j takes conversions 4j to 4j + 3 of a 32-conversion record, so its
+* tone leads by 1.875j - 0.4921875 cycles. The PWL in series cancels the tone
+* at time 0 and fades out with the supply ramp.
+vtone_0 source_tone0 start_tone0 sin(0.5 0.4 2.34375meg 0 0 182.812)
+vstart_0 start_tone0 0 pwl(0 -0.480373 10n 0)
+rsource_tone0 source_tone0 pin_tone0 50
+xcpin_tone0 pin_tone0 0 cap_cmim w=57.74u l=57.74u
+xcdac_tone0 out_tone0 0 cap_cmim w=23.09u l=23.09u
+ccomparator_tone0 out_tone0 0 30f
+xsw_tone0 pin_tone0 out_tone0 smp vdd_sine 0 bootstrap_switch
+
+vtone_1 source_tone1 start_tone1 sin(0.5 0.4 2.34375meg 0 0 137.812)
+vstart_1 start_tone1 0 pwl(0 -0.768624 10n 0)
+rsource_tone1 source_tone1 pin_tone1 50
+xcpin_tone1 pin_tone1 0 cap_cmim w=57.74u l=57.74u
+xcdac_tone1 out_tone1 0 cap_cmim w=23.09u l=23.09u
+ccomparator_tone1 out_tone1 0 30f
+xsw_tone1 pin_tone1 out_tone1 smp vdd_sine 0 bootstrap_switch
+
+vtone_2 source_tone2 start_tone2 sin(0.5 0.4 2.34375meg 0 0 92.8125)
+vstart_2 start_tone2 0 pwl(0 -0.899518 10n 0)
+rsource_tone2 source_tone2 pin_tone2 50
+xcpin_tone2 pin_tone2 0 cap_cmim w=57.74u l=57.74u
+xcdac_tone2 out_tone2 0 cap_cmim w=23.09u l=23.09u
+ccomparator_tone2 out_tone2 0 30f
+xsw_tone2 pin_tone2 out_tone2 smp vdd_sine 0 bootstrap_switch
+
+vtone_3 source_tone3 start_tone3 sin(0.5 0.4 2.34375meg 0 0 47.8125)
+vstart_3 start_tone3 0 pwl(0 -0.796380 10n 0)
+rsource_tone3 source_tone3 pin_tone3 50
+xcpin_tone3 pin_tone3 0 cap_cmim w=57.74u l=57.74u
+xcdac_tone3 out_tone3 0 cap_cmim w=23.09u l=23.09u
+ccomparator_tone3 out_tone3 0 30f
+xsw_tone3 pin_tone3 out_tone3 smp vdd_sine 0 bootstrap_switch
+
+vtone_4 source_tone4 start_tone4 sin(0.5 0.4 2.34375meg 0 0 2.8125)
+vstart_4 start_tone4 0 pwl(0 -0.519627 10n 0)
+rsource_tone4 source_tone4 pin_tone4 50
+xcpin_tone4 pin_tone4 0 cap_cmim w=57.74u l=57.74u
+xcdac_tone4 out_tone4 0 cap_cmim w=23.09u l=23.09u
+ccomparator_tone4 out_tone4 0 30f
+xsw_tone4 pin_tone4 out_tone4 smp vdd_sine 0 bootstrap_switch
+
+vtone_5 source_tone5 start_tone5 sin(0.5 0.4 2.34375meg 0 0 317.812)
+vstart_5 start_tone5 0 pwl(0 -0.231376 10n 0)
+rsource_tone5 source_tone5 pin_tone5 50
+xcpin_tone5 pin_tone5 0 cap_cmim w=57.74u l=57.74u
+xcdac_tone5 out_tone5 0 cap_cmim w=23.09u l=23.09u
+ccomparator_tone5 out_tone5 0 30f
+xsw_tone5 pin_tone5 out_tone5 smp vdd_sine 0 bootstrap_switch
+
+vtone_6 source_tone6 start_tone6 sin(0.5 0.4 2.34375meg 0 0 272.812)
+vstart_6 start_tone6 0 pwl(0 -0.100482 10n 0)
+rsource_tone6 source_tone6 pin_tone6 50
+xcpin_tone6 pin_tone6 0 cap_cmim w=57.74u l=57.74u
+xcdac_tone6 out_tone6 0 cap_cmim w=23.09u l=23.09u
+ccomparator_tone6 out_tone6 0 30f
+xsw_tone6 pin_tone6 out_tone6 smp vdd_sine 0 bootstrap_switch
+
+vtone_7 source_tone7 start_tone7 sin(0.5 0.4 2.34375meg 0 0 227.812)
+vstart_7 start_tone7 0 pwl(0 -0.203620 10n 0)
+rsource_tone7 source_tone7 pin_tone7 50
+xcpin_tone7 pin_tone7 0 cap_cmim w=57.74u l=57.74u
+xcdac_tone7 out_tone7 0 cap_cmim w=23.09u l=23.09u
+ccomparator_tone7 out_tone7 0 30f
+xsw_tone7 pin_tone7 out_tone7 smp vdd_sine 0 bootstrap_switch
+
+.options method=gear reltol=1e-4
 
 .control
-save v(src_low) v(src_high) v(out_low) v(out_high) v(out_mid_up) v(out_mid_down)
+save v(vdd) v(smp) v(vdd_sine) i(vsupply_sine)
+save v(source_low) v(source_high) v(out_low) v(out_high) v(out_mid_up) v(out_mid_down)
 save v(pin_r1) v(out_r1) v(pin_r5) v(out_r5) v(pin_r9) v(out_r9)
-save v(out_sine) v(vdd_sine) i(vsup_sine)
-tran 50p 6245n
-let energy = integ(v(vdd_sine)*i(vsup_sine))
-linearize v(src_low) v(src_high) v(out_low) v(out_high) v(out_mid_up) v(out_mid_down) v(pin_r1) v(out_r1) v(pin_r5) v(out_r5) v(pin_r9) v(out_r9) v(out_sine) energy
+save v(out_tone0) v(out_tone1) v(out_tone2) v(out_tone3) v(out_tone4) v(out_tone5) v(out_tone6) v(out_tone7)
+foreach case low high
+  save v(pin_{$case})
+  save v(xsw_{$case}.boost) v(xsw_{$case}.bottom) v(xsw_{$case}.bottom_pull) v(xsw_{$case}.bottom_stack) v(xsw_{$case}.cap_bottom) v(xsw_{$case}.cap_top) v(xsw_{$case}.hold) v(xsw_{$case}.hold_late)
+  save v(xsw_{$case}.hold_late_n) v(xsw_{$case}.hold_n) v(xsw_{$case}.hold_raw) v(xsw_{$case}.hold_stack) v(xsw_{$case}.lift_gate) v(xsw_{$case}.smp_buf) v(xsw_{$case}.smp_n) v(xsw_{$case}.tail)
+  save v(xsw_{$case}.track) v(xsw_{$case}.track_late) v(xsw_{$case}.track_late_n) v(xsw_{$case}.track_n) v(xsw_{$case}.track_raw) v(xsw_{$case}.track_stack)
+end
+tran 50p 851n
 
-* Pick grid points for the track end, the settled hold and the hold end
+* find the worst voltage across any two terminals of a device
+* Both preset edges and both measured edges reach every extreme of 0 to 1 V.
+define larger(x, y) ((x) + (y) + abs((x) - (y)))/2
+define across(d, g, s, b) larger(larger(larger(vecmax(abs(d - g)), vecmax(abs(d - s))), larger(vecmax(abs(d - b)), vecmax(abs(g - s)))), larger(vecmax(abs(g - b)), vecmax(abs(s - b))))
+let stress = 0
+foreach case low high
+  let stress = larger(stress, across(v(xsw_{$case}.smp_n), v(smp), v(vdd), v(vdd)))
+  let stress = larger(stress, across(v(xsw_{$case}.smp_n), v(smp), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.smp_buf), v(xsw_{$case}.smp_n), v(vdd), v(vdd)))
+  let stress = larger(stress, across(v(xsw_{$case}.smp_buf), v(xsw_{$case}.smp_n), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.track_stack), v(xsw_{$case}.smp_n), v(vdd), v(vdd)))
+  let stress = larger(stress, across(v(xsw_{$case}.track_raw), v(xsw_{$case}.hold_late), v(xsw_{$case}.track_stack), v(vdd)))
+  let stress = larger(stress, across(v(xsw_{$case}.track_raw), v(xsw_{$case}.smp_n), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.track_raw), v(xsw_{$case}.hold_late), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.track_n), v(xsw_{$case}.track_raw), v(vdd), v(vdd)))
+  let stress = larger(stress, across(v(xsw_{$case}.track_n), v(xsw_{$case}.track_raw), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.track), v(xsw_{$case}.track_n), v(vdd), v(vdd)))
+  let stress = larger(stress, across(v(xsw_{$case}.track), v(xsw_{$case}.track_n), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.track_late_n), v(xsw_{$case}.track), v(vdd), v(vdd)))
+  let stress = larger(stress, across(v(xsw_{$case}.track_late_n), v(xsw_{$case}.track), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.track_late), v(xsw_{$case}.track_late_n), v(vdd), v(vdd)))
+  let stress = larger(stress, across(v(xsw_{$case}.track_late), v(xsw_{$case}.track_late_n), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.hold_stack), v(xsw_{$case}.smp_buf), v(vdd), v(vdd)))
+  let stress = larger(stress, across(v(xsw_{$case}.hold_raw), v(xsw_{$case}.track_late), v(xsw_{$case}.hold_stack), v(vdd)))
+  let stress = larger(stress, across(v(xsw_{$case}.hold_raw), v(xsw_{$case}.smp_buf), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.hold_raw), v(xsw_{$case}.track_late), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.hold_n), v(xsw_{$case}.hold_raw), v(vdd), v(vdd)))
+  let stress = larger(stress, across(v(xsw_{$case}.hold_n), v(xsw_{$case}.hold_raw), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.hold), v(xsw_{$case}.hold_n), v(vdd), v(vdd)))
+  let stress = larger(stress, across(v(xsw_{$case}.hold), v(xsw_{$case}.hold_n), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.hold_late_n), v(xsw_{$case}.hold), v(vdd), v(vdd)))
+  let stress = larger(stress, across(v(xsw_{$case}.hold_late_n), v(xsw_{$case}.hold), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.hold_late), v(xsw_{$case}.hold_late_n), v(vdd), v(vdd)))
+  let stress = larger(stress, across(v(xsw_{$case}.hold_late), v(xsw_{$case}.hold_late_n), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.bottom), v(xsw_{$case}.hold_late_n), v(vdd), v(vdd)))
+  let stress = larger(stress, across(v(xsw_{$case}.bottom_pull), v(xsw_{$case}.track_late), v(vdd), v(vdd)))
+  let stress = larger(stress, across(v(xsw_{$case}.bottom), v(xsw_{$case}.smp_n), v(xsw_{$case}.bottom_pull), v(vdd)))
+  let stress = larger(stress, across(v(xsw_{$case}.bottom), v(xsw_{$case}.hold_late_n), v(xsw_{$case}.bottom_stack), 0))
+  let stress = larger(stress, across(v(xsw_{$case}.bottom_stack), v(xsw_{$case}.track_late), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.bottom_stack), v(xsw_{$case}.smp_n), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.cap_bottom), v(xsw_{$case}.bottom), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.cap_top), v(xsw_{$case}.boost), v(vdd), v(xsw_{$case}.cap_top)))
+  let stress = larger(stress, across(v(xsw_{$case}.boost), v(xsw_{$case}.lift_gate), v(xsw_{$case}.cap_top), v(xsw_{$case}.cap_top)))
+  let stress = larger(stress, across(v(pin_{$case}), v(xsw_{$case}.boost), v(xsw_{$case}.cap_bottom), v(xsw_{$case}.cap_bottom)))
+  let stress = larger(stress, across(v(xsw_{$case}.lift_gate), v(xsw_{$case}.track), v(xsw_{$case}.cap_bottom), 0))
+  let stress = larger(stress, across(v(xsw_{$case}.lift_gate), v(xsw_{$case}.boost), v(xsw_{$case}.cap_bottom), v(xsw_{$case}.cap_bottom)))
+  let stress = larger(stress, across(v(xsw_{$case}.lift_gate), v(xsw_{$case}.hold_n), v(vdd), v(vdd)))
+  let stress = larger(stress, across(v(xsw_{$case}.boost), v(vdd), v(xsw_{$case}.tail), v(xsw_{$case}.tail)))
+  let stress = larger(stress, across(v(xsw_{$case}.tail), v(xsw_{$case}.hold), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.tail), v(xsw_{$case}.track_n), v(vdd), v(vdd)))
+  let stress = larger(stress, across(v(out_{$case}), v(xsw_{$case}.boost), v(pin_{$case}), v(xsw_{$case}.cap_bottom)))
+end
+echo "stress_max_v = $&stress"
+
+let energy = integ(v(vdd_sine)*i(vsupply_sine))
+linearize v(source_low) v(source_high) v(out_low) v(out_high) v(out_mid_up) v(out_mid_down) v(pin_r1) v(out_r1) v(pin_r5) v(out_r5) v(pin_r9) v(out_r9) v(out_tone0) v(out_tone1) v(out_tone2) v(out_tone3) v(out_tone4) v(out_tone5) v(out_tone6) v(out_tone7) energy
+
+* pick grid points for the track end, the settled hold and the hold end
 let lsb = 2/1024
 let step = 50p
-let index_track = 33.1n/step
-let index_injection = 36n/step
-let index_moved = 40n/step
-let index_end = 209.9n/step
-let index_ron = 31.5n/step
+let index_track = 243.1n/step
+let index_injection = 246n/step
+let index_moved = 250n/step
+let index_end = 419.9n/step
+let index_ron = 241.5n/step
 
-* Find the on-resistance while tracking
+* find the on-resistance while tracking
 let ron1 = (v(pin_r1)[index_ron] - v(out_r1)[index_ron])/20u
 let ron5 = (v(pin_r5)[index_ron] - v(out_r5)[index_ron])/20u
 let ron9 = (v(pin_r9)[index_ron] - v(out_r9)[index_ron])/20u
@@ -104,7 +231,7 @@ if ron9 > ron_max
   let ron_max = ron9
 end
 
-* Compare each settled top plate with its source
+* compare each settled top plate with its source
 let error_low = abs(v(out_low)[index_track] - 0.1)
 let error_high = abs(v(out_high)[index_track] - 0.9)
 let error_mid_up = abs(v(out_mid_up)[index_track] - 0.5)
@@ -121,7 +248,7 @@ if error_mid_down > track_error
 end
 let track_error_in_lsb = track_error/lsb
 
-* Take the injection step at each input level
+* take the injection step at each input level
 let injection_low = 1e3*(v(out_low)[index_injection] - v(out_low)[index_track])
 let injection_mid = 1e3*(v(out_mid_up)[index_injection] - v(out_mid_up)[index_track])
 let injection_high = 1e3*(v(out_high)[index_injection] - v(out_high)[index_track])
@@ -141,7 +268,7 @@ if injection_high < injection_min
 end
 let injection_spread = injection_max - injection_min
 
-* Split the hold drift into input feedthrough and leakage
+* split the hold drift into input feedthrough and leakage
 let feedthrough_low = v(out_low)[index_moved] - v(out_low)[index_injection]
 let feedthrough_high = v(out_high)[index_moved] - v(out_high)[index_injection]
 let feedthrough_worst = 1e3*abs(feedthrough_low)
@@ -149,8 +276,8 @@ if abs(feedthrough_high) > abs(feedthrough_low)
   let feedthrough_worst = 1e3*abs(feedthrough_high)
 end
 
-* Scale the drift after 40 ns to the full 177 ns hold, because the first few ns carry the input step
-let hold_scale = 177n/(209.9n - 40n)
+* scale the drift after the input step to the full 177 ns hold
+let hold_scale = 177n/(419.9n - 250n)
 let droop_low = hold_scale*(v(out_low)[index_end] - v(out_low)[index_moved])
 let droop_high = hold_scale*(v(out_high)[index_end] - v(out_high)[index_moved])
 let droop_in_lsb = abs(droop_low)/lsb
@@ -158,7 +285,9 @@ if abs(droop_high) > abs(droop_low)
   let droop_in_lsb = abs(droop_high)/lsb
 end
 
-* Collect the held tone samples ahead of the first decision
+* collect the held tone samples ahead of the first decision
+* Conversion k of the record is frame n of switch j, k = 4j + n - 1, and its
+* tone phase is that of the record's sampling instant 33.15 ns + 200k ns.
 let count = 32
 let held = vector(count)
 let sine_term = vector(count)
@@ -166,13 +295,44 @@ let cosine_term = vector(count)
 let k = 0
 while k < count
   let t_sample = 33.15n + 200n*k
-  let held[k] = v(out_sine)[(t_sample + 7n)/step]
   let sine_term[k] = sin(2*pi*2.34375meg*t_sample)
   let cosine_term[k] = cos(2*pi*2.34375meg*t_sample)
   let k = k + 1
 end
+let held[0] = v(out_tone0)[250.15n/step]
+let held[1] = v(out_tone0)[450.15n/step]
+let held[2] = v(out_tone0)[650.15n/step]
+let held[3] = v(out_tone0)[850.15n/step]
+let held[4] = v(out_tone1)[250.15n/step]
+let held[5] = v(out_tone1)[450.15n/step]
+let held[6] = v(out_tone1)[650.15n/step]
+let held[7] = v(out_tone1)[850.15n/step]
+let held[8] = v(out_tone2)[250.15n/step]
+let held[9] = v(out_tone2)[450.15n/step]
+let held[10] = v(out_tone2)[650.15n/step]
+let held[11] = v(out_tone2)[850.15n/step]
+let held[12] = v(out_tone3)[250.15n/step]
+let held[13] = v(out_tone3)[450.15n/step]
+let held[14] = v(out_tone3)[650.15n/step]
+let held[15] = v(out_tone3)[850.15n/step]
+let held[16] = v(out_tone4)[250.15n/step]
+let held[17] = v(out_tone4)[450.15n/step]
+let held[18] = v(out_tone4)[650.15n/step]
+let held[19] = v(out_tone4)[850.15n/step]
+let held[20] = v(out_tone5)[250.15n/step]
+let held[21] = v(out_tone5)[450.15n/step]
+let held[22] = v(out_tone5)[650.15n/step]
+let held[23] = v(out_tone5)[850.15n/step]
+let held[24] = v(out_tone6)[250.15n/step]
+let held[25] = v(out_tone6)[450.15n/step]
+let held[26] = v(out_tone6)[650.15n/step]
+let held[27] = v(out_tone6)[850.15n/step]
+let held[28] = v(out_tone7)[250.15n/step]
+let held[29] = v(out_tone7)[450.15n/step]
+let held[30] = v(out_tone7)[650.15n/step]
+let held[31] = v(out_tone7)[850.15n/step]
 
-* Remove gain and offset against the input at the nominal edge
+* remove gain and offset against the input at the nominal edge
 let ideal = 0.5 + 0.4*sine_term
 let held_mean = mean(held)
 let ideal_mean = mean(ideal)
@@ -180,17 +340,17 @@ let gain = mean((held - held_mean)*(ideal - ideal_mean))/mean((ideal - ideal_mea
 let residual = held - held_mean - gain*(ideal - ideal_mean)
 let sine_error = vecmax(abs(residual))/lsb
 
-* Fit the effective sampling instant as well
+* fit the effective sampling instant as well
 let sine_amplitude = 2*mean(held*sine_term)
 let cosine_amplitude = 2*mean(held*cosine_term)
 let residual_fit = held - held_mean - sine_amplitude*sine_term - cosine_amplitude*cosine_term
 let sine_fit_error = vecmax(abs(residual_fit))/lsb
 let delay_in_ps = 1e12*atan(cosine_amplitude/sine_amplitude)/(2*pi*2.34375meg)
 
-* Average the supply power over the last 30 conversions
-let index_first = 410n/step
-let index_last = 6210n/step
-let power = -1e6*(energy[index_last] - energy[index_first])/(6210n - 410n)
+* average the power of one switch over frames 1 to 3
+let index_first = 220n/step
+let index_last = 820n/step
+let power = -1e6*(energy[index_last] - energy[index_first])/(820n - 220n)/8
 
 echo "ron_max_ohm = $&ron_max"
 echo "track_error_lsb = $&track_error_in_lsb"
@@ -202,6 +362,7 @@ echo "injection_high_mv = $&injection_high"
 echo "feedthrough_mv = $&feedthrough_worst"
 echo "sine_error_lsb = $&sine_error"
 echo "sine_fit_error_lsb = $&sine_fit_error"
+echo "sample_gain = $&gain"
 echo "sample_delay_ps = $&delay_in_ps"
 echo "power_uw = $&power"
 .endc

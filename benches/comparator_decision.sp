@@ -1,32 +1,38 @@
 comparator decision time at 0.1 LSB
 
 .param cm=0.47 vtrip=0 vfirst=-5m vsecond=0.195m vthird=-0.195m
-.param tperiod=15.385n tedge=100p
+.param tperiod=15.385n tedge=100p tramp=300p tstart=6n
 .csparam vhalf={vdd/2}
 .csparam tperiod={tperiod}
 * Tighten chgtol. With the default, a clock edge late in a long run stopped the timestep.
 .options method=gear reltol=1e-4 chgtol=1e-16
 
-* supply and clock
-vsup vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 2n {tedge} {tedge} {tperiod/2-tedge} {tperiod})
+* ramp the supply
+vsup vdd 0 pwl(0 0 {tramp} {vdd})
+
+* drive the clock through a gate's output resistance
+vclk clksrc 0 pulse(0 {vdd} {tstart} {tedge} {tedge} {tperiod/2-tedge} {tperiod})
+rclk clksrc clk 1k
 
 * drive the top plates through the bench resistance
-vinp srcp 0 pwl(0 {cm+(vtrip+vfirst)/2} 12n {cm+(vtrip+vfirst)/2} 12.1n {cm+(vtrip+vsecond)/2}
-+ 27n {cm+(vtrip+vsecond)/2} 27.1n {cm+(vtrip+vthird)/2})
-vinn srcn 0 pwl(0 {cm-(vtrip+vfirst)/2} 12n {cm-(vtrip+vfirst)/2} 12.1n {cm-(vtrip+vsecond)/2}
-+ 27n {cm-(vtrip+vsecond)/2} 27.1n {cm-(vtrip+vthird)/2})
+* The plates start from 0 V with the supply. A trial that is judged on its first decision
+* starts the clock late enough for the plates to settle within 0.2% on the 1k.
+vinp srcp 0 pwl(0 0 {tramp} {cm+(vtrip+vfirst)/2} {tstart+10n} {cm+(vtrip+vfirst)/2}
++ {tstart+10.1n} {cm+(vtrip+vsecond)/2} {tstart+25n} {cm+(vtrip+vsecond)/2} {tstart+25.1n} {cm+(vtrip+vthird)/2})
+vinn srcn 0 pwl(0 0 {tramp} {cm-(vtrip+vfirst)/2} {tstart+10n} {cm-(vtrip+vfirst)/2}
++ {tstart+10.1n} {cm-(vtrip+vsecond)/2} {tstart+25n} {cm-(vtrip+vsecond)/2} {tstart+25.1n} {cm-(vtrip+vthird)/2})
 rinp srcp inp 1k
 rinn srcn inn 1k
 xplatep inp 0 cap_cmim w=23.04u l=23.04u
 xplaten inn 0 cap_cmim w=23.04u l=23.04u
 
 * load the trim array at code 16
-vtrim4 trim4 0 {vdd}
-vtrim3 trim3 0 0
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+vtrim4 trimsrc4 0 pwl(0 0 {tramp} {vdd})
+rtrim4 trimsrc4 trim4 1k
+rtrim3 0 trim3 1k
+rtrim2 0 trim2 1k
+rtrim1 0 trim1 1k
+rtrim0 0 trim0 1k
 
 xdut inp inn clk trim4 trim3 trim2 trim1 trim0 outp outn vdd 0 comparator
 cloadp outp 0 5f
@@ -41,13 +47,14 @@ foreach cmv 0.47 0.50
   * bisect the trip point with one decision after reset
   set lo = -10m
   set hi = 10m
+  alterparam tstart = 6n
   repeat 12
     let mid = ($lo + $hi) / 2
     set midv = "$&mid"
     alterparam vtrip = 0
     alterparam vfirst = $midv
     reset
-    tran 10p 9.5n
+    tran 10p 13.5n
     let decision = v(outp)[length(time)-1] - v(outn)[length(time)-1]
     if decision > 0
       set hi = $midv
@@ -60,9 +67,11 @@ foreach cmv 0.47 0.50
 
   * time a rising outp, then a rising outn
   * Step the inputs from the trip point so that the half step of code 16 neither adds
-  * to nor takes from the 0.1 LSB. A first decision 5 mV low sets the latch.
+  * to nor takes from the 0.1 LSB. A first decision 5 mV low sets the latch, and it
+  * needs no settled input, so the clock starts early.
   alterparam vtrip = $tripv
   alterparam vfirst = -5m
+  alterparam tstart = 2n
   reset
   tran 10p 42n
   let tclk = -1

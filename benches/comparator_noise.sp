@@ -1,12 +1,14 @@
 comparator input-referred noise estimate
 
-.param cm=0.5 tpulse=100n apulse=1m
+.param cm=0.5 tpulse=100n apulse=1m tramp=300p
 * Tighten chgtol. With the default, a clock edge late in a long run stopped the timestep.
 .options method=gear reltol=1e-4 chgtol=1e-16
 
-* supply and trim code 16
-vsup vdd 0 {vdd}
-vtrim4 trim4 0 {vdd}
+* ramp the supply and set trim code 16
+* Every bias source carries its own DC value for the operating point of .noise, while a
+* transient starts from 0 V on the ramp.
+vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+vtrim4 trim4 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vtrim3 trim3 0 0
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
@@ -15,14 +17,14 @@ vtrim0 trim0 0 0
 * pulse the inputs of a clocked copy
 * Both copies see ideal sources, so the noise of the source network is not counted.
 vclk clk 0 pulse(0 {vdd} 1n 100p 100p 7.59n 15.385n)
-vcmclocked cmclocked 0 {cm}
+vcmclocked cmclocked 0 dc {cm} pwl(0 0 {tramp} {cm})
 vpulsep inpclocked cmclocked pulse(0 {apulse/2} {tpulse} 1p 1p 99p 100n)
 vpulsen innclocked cmclocked pulse(0 {-apulse/2} {tpulse} 1p 1p 99p 100n)
 xclocked inpclocked innclocked clk trim4 trim3 trim2 trim1 trim0 outpclocked outnclocked vdd 0 comparator
 
 * hold a static copy where integration starts
-vclkhigh clkhigh 0 {vdd}
-vcmheld cmheld 0 {cm}
+vclkhigh clkhigh 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+vcmheld cmheld 0 dc {cm} pwl(0 0 {tramp} {cm})
 vdiff inpheld cmheld dc 0 ac 1
 xheld inpheld cmheld clkhigh trim4 trim3 trim2 trim1 trim0 outpheld outnheld vdd 0 comparator
 lholdp xheld.drainp vdd 1e12

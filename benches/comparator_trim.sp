@@ -1,27 +1,37 @@
 comparator trim range
 
-.param cm=0.485 vtest=0 bit4=1 bit3=0 bit2=0 bit1=0 bit0=0
+.param cm=0.485 vtest=0 bit4=1 bit3=0 bit2=0 bit1=0 bit0=0 tramp=300p
 * Tighten chgtol. With the default, a clock edge late in a long run stopped the timestep.
 .options method=gear reltol=1e-4 chgtol=1e-16
 
-* supply and clock
-vsup vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 2n 100p 100p 7.59n 15.385n)
+* ramp the supply
+vsup vdd 0 pwl(0 0 {tramp} {vdd})
+
+* drive the clock through a gate's output resistance
+vclk clksrc 0 pulse(0 {vdd} 6n 100p 100p 7.59n 15.385n)
+rclk clksrc clk 1k
 
 * drive the top plates through the bench resistance
-vinp srcp 0 {cm+vtest/2}
-vinn srcn 0 {cm-vtest/2}
+* The plates start from 0 V with the supply, and the clock waits for them to settle
+* within 0.2% on the 1k.
+vinp srcp 0 pwl(0 0 {tramp} {cm+vtest/2})
+vinn srcn 0 pwl(0 0 {tramp} {cm-vtest/2})
 rinp srcp inp 1k
 rinn srcn inn 1k
 xplatep inp 0 cap_cmim w=23.04u l=23.04u
 xplaten inn 0 cap_cmim w=23.04u l=23.04u
 
 * set the trim code
-vtrim4 trim4 0 {vdd*bit4}
-vtrim3 trim3 0 {vdd*bit3}
-vtrim2 trim2 0 {vdd*bit2}
-vtrim1 trim1 0 {vdd*bit1}
-vtrim0 trim0 0 {vdd*bit0}
+vtrim4 trimsrc4 0 pwl(0 0 {tramp} {vdd*bit4})
+vtrim3 trimsrc3 0 pwl(0 0 {tramp} {vdd*bit3})
+vtrim2 trimsrc2 0 pwl(0 0 {tramp} {vdd*bit2})
+vtrim1 trimsrc1 0 pwl(0 0 {tramp} {vdd*bit1})
+vtrim0 trimsrc0 0 pwl(0 0 {tramp} {vdd*bit0})
+rtrim4 trimsrc4 trim4 1k
+rtrim3 trimsrc3 trim3 1k
+rtrim2 trimsrc2 trim2 1k
+rtrim1 trimsrc1 trim1 1k
+rtrim0 trimsrc0 trim0 1k
 
 xdut inp inn clk trim4 trim3 trim2 trim1 trim0 outp outn vdd 0 comparator
 cloadp outp 0 5f
@@ -43,7 +53,7 @@ foreach code 0 15 16 31
   alterparam bit0 = $&b0
 
   * bisect the trip point
-  * Halve a +-40 mV bracket 12 times, each trial one decision after a full reset read
+  * Halve a +-40 mV bracket 12 times, each trial one decision from power-up read
   * before clk falls. The midpoint then lies within 10 uV, or 0.005 LSB, of the trip.
   set lo = -40m
   set hi = 40m
@@ -52,7 +62,7 @@ foreach code 0 15 16 31
     set midv = "$&mid"
     alterparam vtest = $midv
     reset
-    tran 10p 9.5n
+    tran 10p 13.5n
     let decision = v(outp)[length(time)-1] - v(outn)[length(time)-1]
     if decision > 0
       set hi = $midv

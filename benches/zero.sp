@@ -54,8 +54,6 @@ xadc vinp vinn smp lrst shrt cclk
 .tran 1n 1.932u
 
 .control
-* XSPICE parts lower trtol to 1 for the whole circuit, so set it back
-set xtrtol=7
 save v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 run
 set wr_singlescale

@@ -19,11 +19,6 @@ FIRST_START = FIRST_EDGE + (int((RESET_RELEASE - FIRST_EDGE) / PERIOD) + 1) * PE
 
 DATA_BITS = [f"d{bit}" for bit in range(9, -1, -1)]
 
-# XSPICE parts make ngspice lower trtol to 1 for the whole circuit, which
-# doubles the time points. Put back ngspice's default, whose codes were checked
-# against a reltol = 1e-4 reference run.
-TRUNCATION_TOLERANCE = 7
-
 
 def conversion_start(index):
     return FIRST_START + index * CONVERSION

@@ -104,6 +104,8 @@ class Session:
 
     def run_until(self, time):
         """Advance the transient to a stop at the given time."""
+        if self.started and time <= self.now():
+            raise SimulationError(f"a stop at {time:.6e} s lies in the past of the run at {self.now():.6e} s")
         self.command(f"stop when time = {time:.6e}")
         self.command("resume" if self.started else "run")
         self.started = True

@@ -12,7 +12,8 @@ from .waves import WaveError, mean_power, read_codes, read_table, sampled_deviat
 
 RECORD = 32
 CYCLES_IN_RECORD = 15
-WARM_UP = 1
+# the first conversions after the supply ramp wait for VCM to settle
+WARM_UP = 2
 INPUT_HZ = CYCLES_IN_RECORD / RECORD / converter.CONVERSION
 PEAK_PER_SIDE = 0.4
 COMMON_MODE = 0.5
@@ -31,7 +32,6 @@ def sine_deck(corner, ctrim, btrim):
         "",
         ".control",
         "save " + " ".join(saved),
-        f"set xtrtol={converter.TRUNCATION_TOLERANCE}",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -51,11 +51,13 @@ class Tester:
     def frame(self, cycles, **pins):
         """Reset with the pins set, then run until the given cycle of the conversion.
 
-        Cycle 0 starts at the second rising edge after the reset is asserted.
+        Each frame starts where the last one stopped, 0.45 cycles after a
+        rising edge, and cycle 0 starts at the second rising edge after that.
         The run stops 0.45 cycles after the rising edge of the last cycle,
         while the comparator holds its decision and after the data loads.
         """
-        self.session.run_until(self.rising(self.edge) + 0.45 * converter.PERIOD)
+        if not self.session.started:
+            self.session.run_until(self.rising(self.edge) + 0.45 * converter.PERIOD)
         self.pins(reset=True, **pins)
         self.session.run_until(self.rising(self.edge + 1) + 0.3 * converter.PERIOD)
         self.pins(reset=False)
@@ -117,7 +119,6 @@ def main(argv=None):
     try:
         session.start_up(os.environ["SPICE_USERINIT_DIR"])
         session.load(trim_deck(corner))
-        session.command(f"set xtrtol={converter.TRUNCATION_TOLERANCE}")
 
         # search the trim code on offset-mode decisions, then two conversions
         def decides_high(code):

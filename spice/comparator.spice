@@ -9,17 +9,19 @@ xclkbufn clkbuf clkbar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p 
 xclkbufp clkbuf clkbar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; tail on within 0.15 ns at ss_cold
 
 * switch the tail
-xtail tail clkbuf vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 7 mV drop at ss_cold
+xtail tail clkbuf vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 15 mV drop at ss_cold
 
 * integrate on the pair drains
-xinputp drainp inp tail vss sg13_lv_nmos w=3.4u l=0.7u ng=2 as=1.156p ad=0.646p ps=8.16u pd=4.16u ; L=0.7u: Vth 0.35 V at ss_cold, 29 fF gate
-xinputn drainn inn tail vss sg13_lv_nmos w=3.4u l=0.7u ng=2 as=1.156p ad=0.646p ps=8.16u pd=4.16u ; matches xinputp
+xinputp drainp inp tail vss sg13_lv_nmos w=7.9u l=0.3u ng=4 as=2.094p ad=1.501p ps=13.97u pd=9.42u ; gate area of the 0.7u pair, 2.4x its current at ss_cold
+xinputn drainn inn tail vss sg13_lv_nmos w=7.9u l=0.3u ng=4 as=2.094p ad=1.501p ps=13.97u pd=9.42u ; matches xinputp
 
 * load the drains
-* A fixed load keeps the trip point free of the decision history. It sets the
-* trim step below 1 LSB at the hot corners, where the pair is fastest.
-xloadp drainp vss cap_cmim w=3u l=3u ; 14 fF, trim step and integration time
-xloadn drainn vss cap_cmim w=3u l=3u ; matches xloadp
+* The load is the gate of an nmos, like the trim units, so the trim step follows the
+* units over process and supply. A MIM load grows at the slow corners and shrinks at the
+* fast ones, which widened the spread of the step. The drains are reset every cycle, so
+* the load keeps the trip point free of the decision history.
+xloadp vss drainp vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 25 fF, noise at ff_hot against decision time at ss_cold
+xloadn vss drainn vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; matches xloadp
 
 * regenerate
 xlatchnp latchp latchn drainp vss sg13_lv_nmos w=1u l=0.3u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u ; L=0.3u: Vth 0.41 V leaves pmos headroom
@@ -28,8 +30,8 @@ xlatchpp latchp latchn vdd vdd sg13_lv_pmos w=0.4u l=0.5u ng=1 as=0.136p ad=0.13
 xlatchpn latchn latchp vdd vdd sg13_lv_pmos w=0.4u l=0.5u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; matches xlatchpp
 
 * precharge while clk is low
-xresetdp drainp clkbuf vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drain back within 1 mV in 3 ns
-xresetdn drainn clkbuf vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches xresetdp
+xresetdp drainp clkbuf vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; drain back within 1 mV in 3 ns
+xresetdn drainn clkbuf vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; matches xresetdp
 xresetlp latchp clkbuf vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u ; light latch node
 xresetln latchn clkbuf vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u ; matches xresetlp
 
@@ -56,18 +58,18 @@ xtrimbufn0 trimbuf0 trimbar0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p 
 xtrimbufp0 trimbuf0 trimbar0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; same drive as trimbar0
 
 * trim the drain capacitance
-* A unit is the gate of a 0.15u by 0.13u nmos on a drain. Its channel counts while its
+* A unit is the gate of a 0.53u by 0.13u nmos on a drain. Its channel counts while its
 * source and drain sit at vss and drops out while they sit at vdd, so a 1 loads drainp.
-xtrimp4 trimbar4 drainp trimbar4 vss sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u ; 16 units, 0.5 LSB step at tt
-xtrimn4 trimbuf4 drainn trimbuf4 vss sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u ; 16 units
-xtrimp3 trimbar3 drainp trimbar3 vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u ; 8 units
-xtrimn3 trimbuf3 drainn trimbuf3 vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u ; 8 units
-xtrimp2 trimbar2 drainp trimbar2 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u ; 4 units
-xtrimn2 trimbuf2 drainn trimbuf2 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u ; 4 units
-xtrimp1 trimbar1 drainp trimbar1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u ; 2 units
-xtrimn1 trimbuf1 drainn trimbuf1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u ; 2 units
-xtrimp0 trimbar0 drainp trimbar0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 1 unit
-xtrimn0 trimbuf0 drainn trimbuf0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 1 unit
+xtrimp4 trimbar4 drainp trimbar4 vss sg13_lv_nmos w=8.48u l=0.13u ng=16 as=1.77p ad=1.611p ps=16.22u pd=14.56u ; 16 units, 0.58 LSB step at tt keeps the range at ss, 27 C
+xtrimn4 trimbuf4 drainn trimbuf4 vss sg13_lv_nmos w=8.48u l=0.13u ng=16 as=1.77p ad=1.611p ps=16.22u pd=14.56u ; 16 units
+xtrimp3 trimbar3 drainp trimbar3 vss sg13_lv_nmos w=4.24u l=0.13u ng=8 as=0.9646p ad=0.8056p ps=8.94u pd=7.28u ; 8 units
+xtrimn3 trimbuf3 drainn trimbuf3 vss sg13_lv_nmos w=4.24u l=0.13u ng=8 as=0.9646p ad=0.8056p ps=8.94u pd=7.28u ; 8 units
+xtrimp2 trimbar2 drainp trimbar2 vss sg13_lv_nmos w=2.12u l=0.13u ng=4 as=0.5618p ad=0.4028p ps=5.3u pd=3.64u ; 4 units
+xtrimn2 trimbuf2 drainn trimbuf2 vss sg13_lv_nmos w=2.12u l=0.13u ng=4 as=0.5618p ad=0.4028p ps=5.3u pd=3.64u ; 4 units
+xtrimp1 trimbar1 drainp trimbar1 vss sg13_lv_nmos w=1.06u l=0.13u ng=2 as=0.3604p ad=0.2014p ps=3.48u pd=1.82u ; 2 units
+xtrimn1 trimbuf1 drainn trimbuf1 vss sg13_lv_nmos w=1.06u l=0.13u ng=2 as=0.3604p ad=0.2014p ps=3.48u pd=1.82u ; 2 units
+xtrimp0 trimbar0 drainp trimbar0 vss sg13_lv_nmos w=0.53u l=0.13u ng=1 as=0.1802p ad=0.1802p ps=1.74u pd=1.74u ; 1 unit
+xtrimn0 trimbuf0 drainn trimbuf0 vss sg13_lv_nmos w=0.53u l=0.13u ng=1 as=0.1802p ad=0.1802p ps=1.74u pd=1.74u ; 1 unit
 
 * sense the latch nodes
 * Keep these inverters between the latch and the hold gates. Driving the output stage from

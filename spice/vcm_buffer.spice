@@ -29,29 +29,33 @@ xcc first zero cap_cmim w=4u l=4u ; 25 fF
 xrz zero out vss rppd w=0.5u l=600u b=0 ; 310 kohm, zero near the 20 MHz first-stage pole
 .ends vcm_amp
 
-.subckt vcm_buffer vrefp ibias vcm vdd vss
+.subckt vcm_divider vrefp half vss
 
 * divide the reference
-xdivtop1 vrefp divtop2 vss rppd w=1u l=96u b=0 ; 25 kohm units, 5 uA from vrefp
-xdivtop2 divtop2 divtop3 vss rppd w=1u l=96u b=0
-xdivtop3 divtop3 divtop4 vss rppd w=1u l=96u b=0
-xdivtop4 divtop4 half vss rppd w=1u l=96u b=0
-xdivbot1 half divbot2 vss rppd w=1u l=96u b=0
-xdivbot2 divbot2 divbot3 vss rppd w=1u l=96u b=0
-xdivbot3 divbot3 divbot4 vss rppd w=1u l=96u b=0
-xdivbot4 divbot4 vss vss rppd w=1u l=96u b=0
+xtop1 vrefp top2 vss rppd w=1u l=96u b=0 ; 25 kohm units, 5 uA from vrefp
+xtop2 top2 top3 vss rppd w=1u l=96u b=0
+xtop3 top3 top4 vss rppd w=1u l=96u b=0
+xtop4 top4 half vss rppd w=1u l=96u b=0
+xbottom1 half bottom2 vss rppd w=1u l=96u b=0
+xbottom2 bottom2 bottom3 vss rppd w=1u l=96u b=0
+xbottom3 bottom3 bottom4 vss rppd w=1u l=96u b=0
+xbottom4 bottom4 vss vss rppd w=1u l=96u b=0
 
 * filter the tap
 * Without it the tail swing reaches inp through the pair's gate capacitance
 * and the 50 kohm tap, a pole near 20 MHz. It also keeps reference kicks off inp.
 xfilter half vss cap_cmim w=26u l=26u ; 1 pF, 50 ns with the divider
+.ends vcm_divider
 
-* buffer in unity gain
-xamp half vcm ibias vcm vdd vss vcm_amp
-
-* decouple the output
+.subckt vcm_decap vcm vss
 xdecap1 vcm vss cap_cmim w=41u l=41u ; four 2.5 pF plates, 10 pF sets the dominant pole
 xdecap2 vcm vss cap_cmim w=41u l=41u
 xdecap3 vcm vss cap_cmim w=41u l=41u
 xdecap4 vcm vss cap_cmim w=41u l=41u
+.ends vcm_decap
+
+.subckt vcm_buffer vrefp ibias vcm vdd vss
+xdivider vrefp half vss vcm_divider
+xamp half vcm ibias vcm vdd vss vcm_amp
+xdecap vcm vss vcm_decap
 .ends vcm_buffer
