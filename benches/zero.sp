@@ -5,7 +5,9 @@ Offset test mode against zero input
 .model sar_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_cosim.vvp"] delay=0.3n
 
 * ramp the supply, reference and bias from 0 V
-vdd vdd 0 pwl(0 0 100n {vdd})
+vdd vdd_source 0 pwl(0 0 100n {vdd})
+rdd vdd_source vdd 1
+cdd vdd 0 100p
 vref vrefp_source 0 pwl(0 0 100n {vrefp})
 rref vrefp_source vrefp 10
 cref vrefp 0 100p

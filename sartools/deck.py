@@ -13,6 +13,7 @@ OSDI_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 # passive corners that go with each process corner when run outside sign-off
 PASSIVE_CORNER = {"tt": "typ", "ss": "wcs", "ff": "bcs", "sf": "typ", "fs": "typ"}
+DIODE_CORNER = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
 
 # The Icarus shim reports "time reversal" when ngspice rejects a time point
 # that the sequencer has already passed. The sequencer then sees that input a
@@ -89,6 +90,7 @@ def header_lines(corner):
         f".lib {models}/cornerMOSlv.lib mos_{corner.process}{suffix}",
         f".lib {models}/cornerRES.lib res_{passive}{suffix}",
         f".lib {models}/cornerCAP.lib cap_{passive}{suffix}",
+        f".lib {models}/cornerDIO.lib dio_{DIODE_CORNER[corner.process]}",
         f".option seed={corner.seed}",
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
