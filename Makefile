@@ -13,7 +13,7 @@ CONFIG := signoff/arobridgesar.toml
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all rtl sim trim trim-sweep crossings test signoff check layout model datasheet clean
+.PHONY: all rtl sim trim trim-sweep crossings test signoff check layout layout-gds layout-check layout-png model datasheet clean
 
 all: rtl
 
@@ -42,17 +42,43 @@ crossings: rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+# sign off the drawn block, then the converter on its extraction
+signoff: rtl layout-gds
 	@echo "pending items:"
 	@cat signoff/pending
-	mkdir -p build
+	signoff run signoff/dac_half.toml 2>&1 | tee build/signoff-dac_half.log
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 
-check: test signoff
+# the layout's own rules and capacitance budgets, which signoff does not check
+layout-check: layout-gds
+	$(PYTHON_EXE) -m sartools.layout_rules build/layout/dac_half.gds
+	signoff extract signoff/dac_half.toml dac_half
+	$(PYTHON) -m sartools.extracted_caps build/extracted/dac_half.spice
 
-layout model datasheet:
+check: test layout-check signoff
+
+model datasheet:
 	@echo "make $@ is not built yet, see signoff/pending"
 	@exit 1
+
+# drawn DAC half: Magic script, signoff's drawn checks, own rules, capacitance budgets
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout-gds:
+	rm -rf build/layout
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/dac_half.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	test -f build/layout/dac_half.gds
+
+layout: layout-gds
+	signoff run signoff/dac_half.toml --only drc,lvs,pex 2>&1 | tee build/layout-signoff.log
+	signoff extract signoff/dac_half.toml dac_half
+	$(PYTHON_EXE) -m sartools.layout_rules build/layout/dac_half.gds
+	$(PYTHON) -m sartools.extracted_caps build/extracted/dac_half.spice
+
+layout-png: layout-gds
+	klayout -zz -r layout/snapshot.py -rd gds=build/layout/dac_half.gds -rd png=doc/dac_half_layout.png
 
 clean:
 	rm -rf build

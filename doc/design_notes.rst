@@ -58,3 +58,46 @@ with reltol = 1e-4 needed chgtol = 1e-16 in the comparator decks.
 **A 10 ps time step slowed the DAC bench tenfold.** ngspice limits the step to
 the print step, so the settling deck took 41 s. A 100 ps print step gave the
 same settling figures in 4.6 s, and the converter decks use 1 ns.
+
+Corners and mismatch
+--------------------
+
+**The DAC switches made before they broke.** The ground stack's enable was
+the inverted park signal, which rose one gate delay before the buffered VCM
+gate fell, so VCM and ground conducted together at every switching. The
+ground enable and the VCM gate now come from a cross-coupled NOR pair, each
+waiting for the other to fall. A first cut with a NOR pair for both stacks
+(21 devices a switch) doubled the sine bench's CPU time. The reference stack
+shares the VCM gate instead, because the VCM NMOS turns off above 0.5 V plus
+its threshold before the PMOS turns on below 1.0 V less its threshold. Both
+cuts moved the same charge through VCM on a 16-unit switch with 400 fF, within
+1 fC at tt, ss_cold and ff_hot.
+
+**Vrefp drove 56 mA into an unpowered supply.** The reference PMOS had their
+n-wells on vdd, so with vrefp up first their junctions conducted. The
+reference stack now sits in its own n-well on vrefp. The sequencing deck
+finds 16 to 18 uA from vrefp at most with vdd at 0 V, the divider's current.
+
+**The converter's operating point needed the transient fallback.** Every
+converter deck now ramps its supply, reference, bias and inputs from 0 V over
+100 ns and holds the sequencer in reset until 110 ns. With an ideal supply
+source, the sine bench then stopped at 8.6 ns with "timestep too small" at the
+supply branch, while vdd was near 0.1 V. The supply now comes through 1 ohm
+with 100 pF at the macro, and the run goes through.
+
+**The first recorded sample caught VCM still starting.** One warm-up
+conversion after the ramp left VCM 25 mV low at the first sampling instant.
+The sine bench now discards two conversions.
+
+**Restoring ngspice's truncation tolerance cost accuracy.** XSPICE parts make
+ngspice lower trtol from 7 to 1 for the whole circuit. Setting it back with
+xtrtol = 7 halved the time points but moved 14 of the 32 codes (by up to 2
+LSB) against a gear, reltol = 1e-4 reference run, and the ENOB fell from 9.41
+to 8.30 bits. The zero deck also stopped with "timestep too small" at 1.48 us.
+xtrtol = 12 moved 30 codes and reltol = 2e-3 with xtrtol = 7 moved 29. The
+decks keep ngspice's own choice.
+
+**A trim frame stopped in the past.** Each frame started by running to the
+edge where the last one had stopped, and ngspice ignored that stop and ran to
+the end of the transient. A frame now starts where the last one ended, and a
+stop in the past fails at once.

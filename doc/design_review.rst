@@ -24,7 +24,11 @@ schematic. Open means that the covering run is part of later work.
      - high
      - Long-channel NMOS branches (L = 0.5 um, 0.37 V threshold at ss_cold),
        sized for 16 kohm a unit capacitor.
-     - dac_settling bench at ss_cold: 0.021 to 0.027 LSB after 6 ns at the four corners, and the LSB node within 1.3 mV of VCM after one reset cycle. The sine bench at ss_cold gives 9.19 bits. The sine bench at ss_cold.
+     - dac_settling deck at ss_cold: the parked plates and the 16C step
+       settle to 0.015 LSB of the differential top-plate voltage in 6 ns
+       with two halves in complement on the VCM buffer, and the LSB node
+       comes within 1.2 mV of VCM in one reset cycle. The sine bench at
+       ss_cold converts the specification's sine.
    * - R2
      - The comparator's input pair sits below threshold at 0.5 V common mode
        at ss_cold.
@@ -87,7 +91,8 @@ schematic. Open means that the covering run is part of later work.
      - medium
      - Sine run within 6 minutes on one thread, 3-cycle first-decision steps
        in the trim bisection.
-     - CPU times recorded in the README: 0.021 to 0.027 LSB after 6 ns at the four corners, and the LSB node within 1.3 mV of VCM after one reset cycle. The sine bench at ss_cold gives 9.19 bits0.
+     - The CPU time of each bench and the wall time of the CI run, recorded
+       in the README.
    * - S1
      - The bridge row uses the model's best code, so a broken tm = 10 search
        that would set code 7 instead of 3 ships 1.7 LSB of rollover DNL
@@ -113,3 +118,95 @@ schematic. Open means that the covering run is part of later work.
        1.5 ns from the clock edge. The flow must constrain the routed
        clock-to-output delay to 1.5 ns at the slow corner.
      - Sine, zero and trim benches (simulated delay). Open: the flow script.
+   * - F1
+     - Each DAC switch let its VCM branch and its reference or ground stack
+       conduct together at every switching, which kicked VCM 13 mV high at
+       the sampling instant at ff_hot.
+     - high
+     - Break before make: the ground enable and the VCM gate come from a
+       cross-coupled NOR pair, and the reference stack shares the VCM gate,
+       whose thresholds do not overlap.
+     - vcm_sample_error_mv of the sine bench at every corner (own row,
+       at most 10 mV) and the vcm_kick deck.
+   * - F2
+     - Comparator noise of 279 to 358 uV at tt, ss_hot and ff_hot against
+       250 uV.
+     - medium
+     - More integrating capacitance on MOS-gate loads behind a shorter and
+       wider input pair of the same gate area, the trim units scaled in step.
+     - comparator_noise deck at every corner (own row, at most 250 uV), with
+       comparator_decision (at most 3 ns at ss_cold) and comparator_trim
+       (step at most 1 LSB).
+   * - F3
+     - The gate-discharge cascode of the input switch saw up to 1.59 V drain
+       to source at each sampling edge.
+     - high
+     - Isolated p-wells for the boosted devices and the cascode, a wider
+       cascode and a slower pull.
+     - stress_max_v of the bootstrap_switch deck at every corner (own row,
+       at most 1.32 V).
+   * - F4
+     - The converter decks converged only through ngspice's transient
+       fallback, which failed at one corner of the grid.
+     - high
+     - Every converter and block deck ramps its supplies from 0 V.
+     - The sine bench over the crossing grid (make crossings) and every deck
+       of the CI run.
+   * - F5
+     - The trim range was shown at typical process only.
+     - medium
+     - The trim step follows MOS-gate units, about 0.58 LSB at tt and 0.48
+       LSB at ss, 27 C.
+     - make trim-sweep, 20 seeds at ss and ff, 1.2 V, 27 C, outside CI.
+   * - F6
+     - The settling deck loaded the top plate with 30 fF, and the vcm deck
+       held copies of the buffer's divider and capacitor.
+     - medium
+     - The decks instantiate the real cells.
+     - dac_settling and vcm decks at every corner.
+   * - F7
+     - With vrefp up and vdd down, the reference switches drew 56 mA.
+     - medium
+     - The reference stack sits in an n-well on vrefp.
+     - sequencing deck at every corner.
+   * - F8
+     - The sine bench took 536 to 578 s a corner against 6 minutes.
+     - medium
+     - The trim search runs on first decisions in short frames. Faster
+       integration settings moved too many codes against the reference and
+       were not kept.
+     - CPU times in the README. The sine bench stays over budget and is
+       listed as pending.
+   * - F9
+     - The covered-by cells of R1 and R10 were garbled.
+     - low
+     - Rewritten.
+     - This table.
+   * - P1
+     - Lower comparator noise shrinks the trim range.
+     - high
+     - Trim units scaled with the integrating capacitance.
+     - comparator_trim at every corner, the trim bench at tt and make
+       trim-sweep.
+   * - P2
+     - One DAC half on the real buffer measures a VCM kick that the other
+       half cancels.
+     - high
+     - The settling deck runs two halves in complement and reports the
+       differential error.
+     - The settling row of the drawn block at every corner.
+   * - P3
+     - The bridge bench in whole frames would not fit CI.
+     - high
+     - Short frames for every trim search.
+     - The trim bench now. The bridge bench is later work.
+   * - P4
+     - The committed bridge code came from a mismatch draw.
+     - medium
+     - Only the nominal bridge run writes the code.
+     - Later work, the bridge bench at tt.
+   * - P5
+     - The suggested model-moving fault escaped every row.
+     - medium
+     - The fault moves the rollover itself.
+     - Later work, the model bench.

@@ -123,8 +123,4 @@ xsd bd park_d up_d vrefp vcm vdd vss dac_switch units=1
 xlrst lsb lrst vcm vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 5 kohm at ss_cold, 2.3 ns on the 0.45 pF LSB node
 xshrt top shrt vcm vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2.5 kohm at ss_cold, 2 ns on the top plate
 
-* estimated wire loads
-xwtop top vss cparasitic c=20f ; top-plate routing over the array
-xwlsb lsb vss cparasitic c=2f ; short LSB net beside the bridge
-xwcpl lsb top cparasitic c=0.3f ; LSB to top-plate coupling, shielded
 .ends dac_half
