@@ -196,14 +196,14 @@ foreach case low high
   let stress = larger(stress, across(v(xsw_{$case}.cap_bottom), v(xsw_{$case}.bottom), 0, 0))
   let stress = larger(stress, across(v(xsw_{$case}.cap_top), v(xsw_{$case}.boost), v(vdd), v(xsw_{$case}.cap_top)))
   let stress = larger(stress, across(v(xsw_{$case}.boost), v(xsw_{$case}.lift_gate), v(xsw_{$case}.cap_top), v(xsw_{$case}.cap_top)))
-  let stress = larger(stress, across(v(pin_{$case}), v(xsw_{$case}.boost), v(xsw_{$case}.cap_bottom), v(xsw_{$case}.cap_bottom)))
+  let stress = larger(stress, across(v(pin_{$case}), v(xsw_{$case}.boost), v(xsw_{$case}.cap_bottom), 0))
   let stress = larger(stress, across(v(xsw_{$case}.lift_gate), v(xsw_{$case}.track), v(xsw_{$case}.cap_bottom), 0))
-  let stress = larger(stress, across(v(xsw_{$case}.lift_gate), v(xsw_{$case}.boost), v(xsw_{$case}.cap_bottom), v(xsw_{$case}.cap_bottom)))
+  let stress = larger(stress, across(v(xsw_{$case}.lift_gate), v(xsw_{$case}.boost), v(xsw_{$case}.cap_bottom), 0))
   let stress = larger(stress, across(v(xsw_{$case}.lift_gate), v(xsw_{$case}.hold_n), v(vdd), v(vdd)))
-  let stress = larger(stress, across(v(xsw_{$case}.boost), v(vdd), v(xsw_{$case}.tail), v(xsw_{$case}.tail)))
+  let stress = larger(stress, across(v(xsw_{$case}.boost), v(vdd), v(xsw_{$case}.tail), 0))
   let stress = larger(stress, across(v(xsw_{$case}.tail), v(xsw_{$case}.hold), 0, 0))
   let stress = larger(stress, across(v(xsw_{$case}.tail), v(xsw_{$case}.track_n), v(vdd), v(vdd)))
-  let stress = larger(stress, across(v(out_{$case}), v(xsw_{$case}.boost), v(pin_{$case}), v(xsw_{$case}.cap_bottom)))
+  let stress = larger(stress, across(v(out_{$case}), v(xsw_{$case}.boost), v(pin_{$case}), 0))
 end
 echo "stress_max_v = $&stress"
 

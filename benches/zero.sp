@@ -53,7 +53,7 @@ xadc vinp vinn smp lrst shrt cclk
 + outp outn vrefp ibias vdd 0 adc
 
 .options method=gear reltol=1e-3
-.tran 1n 1.932u
+.tran 1n 1.932u uic
 
 .control
 save v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)

@@ -9,9 +9,11 @@ CONVERSION = CYCLES * PERIOD
 FIRST_EDGE = 1e-9 + 50e-12
 BIAS_CURRENT = 2e-6
 
-# Every source starts at 0 V and the supplies ramp up, so the operating point
-# at time 0 is the trivial one and the run shows start-up. The sequencer is
-# held in reset until the supplies are up.
+# Every source starts at 0 V and the supplies ramp up, so the run starts from
+# the unpowered state and shows start-up. The decks start the transient with
+# uic, because at ss_cold the operating point of the unpowered converter,
+# whose top plates and bootstrap capacitors float, fails gmin and source
+# stepping. The sequencer is held in reset until the supplies are up.
 RAMP = 100e-9
 RESET_RELEASE = RAMP + 10e-9
 # the first conversion starts at the first rising edge after reset

@@ -28,7 +28,7 @@ def sine_deck(corner, ctrim, btrim):
     saved = ["v(valid)"] + [f"v({bit})" for bit in converter.DATA_BITS]
     saved += ["v(smp)", "v(xadc.vcm)", "v(xadc.topp)", "v(xadc.topn)", "i(vdd)", "i(vref)"]
     lines += [
-        f".tran 1n {stop:.6g}",
+        f".tran 1n {stop:.6g} uic",
         "",
         ".control",
         "save " + " ".join(saved),

@@ -31,6 +31,7 @@ class Tester:
         self.session = session
         self.vdd = corner.vdd
         self.edge = round((converter.FIRST_START + SETTLE - converter.FIRST_EDGE) / converter.PERIOD)
+        self.metastable = 0
 
     def pins(self, ctrim=None, test_mode=None, differential=None, reset=None):
         commands = []
@@ -80,7 +81,12 @@ class Tester:
         self.frame(2, ctrim=ctrim, test_mode=test_mode, differential=differential)
         level = self.session.last("v(outp)") / self.vdd
         if 0.1 < level < 0.9:
-            raise SimulationError(f"the comparator is undecided at {differential * 1e3:.4f} mV, mode {test_mode}")
+            # An input within the noise of the trip point can leave the latch
+            # slow to resolve. Read it again just before the falling edge,
+            # where the sequencer registers it, and take its side of mid-rail.
+            self.metastable += 1
+            self.session.run_until(self.rising(self.edge) + 0.49 * converter.PERIOD)
+            level = self.session.last("v(outp)") / self.vdd
         return level > 0.5
 
     @staticmethod
@@ -91,7 +97,7 @@ class Tester:
 def trim_deck(corner):
     dc = f"dc {COMMON_MODE}"
     lines = converter.converter_lines(corner, dc, dc, ctrim=START_CODE, btrim=3)
-    lines += [".tran 1n 20u", ".end"]
+    lines += [".tran 1n 20u uic", ".end"]
     return lines
 
 
@@ -138,17 +144,24 @@ def main(argv=None):
         print(f"offset before trim, code {START_CODE}: {before * 1e3:.4f} mV")
         after = bisect_trip(lambda x: tester.first_decision(code, differential=x), TRIP_BRACKET, TRIP_STEPS)
     except (SimulationError, TrimError) as error:
-        print(f"trim bench failed: {error}", file=sys.stderr)
-        return 1
+        failure = error
+    else:
+        failure = None
     finally:
         session.close()
         os.dup2(saved_stderr, 2)
         shim_log.close()
 
+    # report a failure where the caller sees it, not in the shim's log
+    if failure:
+        print(f"trim bench failed: {failure}", file=sys.stderr)
+        return 1
+
     print(f"offset_before_mv = {before * 1e3:.4f}")
     print(f"offset_after_mv = {abs(after) * 1e3:.4f}")
     print(f"offset_after_signed_mv = {after * 1e3:.4f}")
     print(f"ctrim_code = {code}")
+    print(f"slow_decisions = {tester.metastable}")
     print(f"cosim_reversals = {shim_reversals((folder / 'shim.log').read_text())}")
     # ngspice runs inside this process, so its CPU time is this process's
     print(f"cpu_s = {time.process_time():.1f}")

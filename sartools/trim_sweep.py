@@ -28,6 +28,9 @@ def run_seed(process, vdd, temp, seed):
     command = [sys.executable, "-m", "sartools.trim_bench", "--process", process,
                "--vdd", f"{vdd:g}", "--temp", f"{temp:g}", "--seed", str(seed)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    folder = ROOT / "build" / "trim_sweep"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{process}_{vdd:g}v_{temp:g}c_seed{seed}.log").write_text(result.stdout + result.stderr)
     try:
         figures = read_figures(result.stdout)
         status = "ran" if result.returncode == 0 else f"exit {result.returncode}"
@@ -44,18 +47,20 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, default=27.0)
     parser.add_argument("--seeds", type=int, default=20)
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--seed", type=int, action="append", help="only these seeds")
     arguments = parser.parse_args(argv)
 
     print(f"trim search on seeds 1 to {arguments.seeds} at {arguments.process}, "
           f"{arguments.vdd:g} V, {arguments.temp:g} C, {arguments.jobs} at a time", flush=True)
-    seeds = range(1, arguments.seeds + 1)
+    seeds = arguments.seed or range(1, arguments.seeds + 1)
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         rows = list(pool.map(lambda seed: run_seed(arguments.process, arguments.vdd, arguments.temp, seed), seeds))
 
     # write the table and judge the worst seed
     folder = ROOT / "build" / "trim_sweep"
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{arguments.process}_{arguments.vdd:g}v_{arguments.temp:g}c.csv"
+    suffix = "_rerun" if arguments.seed else ""
+    path = folder / f"{arguments.process}_{arguments.vdd:g}v_{arguments.temp:g}c{suffix}.csv"
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["seed", "status"] + FIGURES)

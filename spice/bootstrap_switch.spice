@@ -62,26 +62,18 @@ xmp_refill cap_top boost vdd cap_top sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p a
 * Lift the switch gate during track
 * Keep the input follower weak so the gate lifts slowly enough for the top plate to stay within vdd of it.
 xmp_lift boost lift_gate cap_top cap_top sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate charges in about 100 ps
-xmn_follow vin boost cap_bottom cap_bottom sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; current-limited lift
+xmn_follow vin boost cap_bottom vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; current-limited lift
 xmn_kick lift_gate track cap_bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; starts the lift
-xmn_latch lift_gate boost cap_bottom cap_bottom sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; only holds a small gate
+xmn_latch lift_gate boost cap_bottom vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; only holds a small gate
 xmp_park lift_gate hold_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; only holds a small gate
 
 * Discharge the switch gate during hold
 * Park the tail at vdd while tracking, because a floating tail would leave vin plus a threshold across the cascode.
-* Keep the pull weak against the cascode, so the tail falls no faster than the boosted gate and the cascode stays within vdd.
-xmn_cascode boost vdd tail tail sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; follows the pull with a small drop
-xmn_pull tail hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; sets the gate discharge current
+xmn_cascode boost vdd tail vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; wide, small drop at the sampling edge
+xmn_pull tail hold vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; narrow, limits the cascode drain swing
 xmp_tail tail track_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; only holds a small node
 
 * Sample the input
-xmn_switch vout boost vin cap_bottom sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u ; on-resistance at ss_cold against leakage at ff_hot
-
-* Isolate the bodies of the boosted devices
-* The switch, the follower and the latch sit in a p-well on the capacitor bottom,
-* which is vin while tracking and ground while holding. The cascode sits in a
-* p-well on its tail. No junction or gate then sees the boosted gate against ground.
-xiso_switch cap_bottom vdd vss isolbox w=9u l=7u ; holds the switch, the follower and the latch
-xiso_cascode tail vdd vss isolbox w=5u l=5u ; holds the cascode
+xmn_switch vout boost vin vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u ; 226 ohm at ss_cold against 0.18 LSB leakage at ff_hot
 
 .ends bootstrap_switch
