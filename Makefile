@@ -53,7 +53,7 @@ signoff: rtl layout-gds
 layout-check: layout-gds
 	$(PYTHON_EXE) -m sartools.layout_rules build/layout/dac_half.gds
 	signoff extract signoff/dac_half.toml dac_half
-	$(PYTHON) -m sartools.extracted_caps build/extracted/dac_half.spice
+	$(PYTHON) -m sartools.extracted_caps build/extracted/dac_half.spice --pending signoff/pending
 
 check: test layout-check signoff
 
@@ -75,7 +75,7 @@ layout: layout-gds
 	signoff run signoff/dac_half.toml --only drc,lvs,pex 2>&1 | tee build/layout-signoff.log
 	signoff extract signoff/dac_half.toml dac_half
 	$(PYTHON_EXE) -m sartools.layout_rules build/layout/dac_half.gds
-	$(PYTHON) -m sartools.extracted_caps build/extracted/dac_half.spice
+	$(PYTHON) -m sartools.extracted_caps build/extracted/dac_half.spice --pending signoff/pending
 
 layout-png: layout-gds
 	klayout -zz -r layout/snapshot.py -rd gds=build/layout/dac_half.gds -rd png=doc/dac_half_layout.png

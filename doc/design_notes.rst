@@ -83,7 +83,10 @@ converter deck now ramps its supply, reference, bias and inputs from 0 V over
 100 ns and holds the sequencer in reset until 110 ns. With an ideal supply
 source, the sine bench then stopped at 8.6 ns with "timestep too small" at the
 supply branch, while vdd was near 0.1 V. The supply now comes through 1 ohm
-with 100 pF at the macro, and the run goes through.
+with 100 pF at the macro, and the run goes through. At ss_cold the operating
+point of the unpowered converter still failed gmin and source stepping,
+because its top plates and bootstrap capacitors float, so the converter decks
+start the transient with uic from that unpowered state.
 
 **The first recorded sample caught VCM still starting.** One warm-up
 conversion after the ramp left VCM 25 mV low at the first sampling instant.
@@ -101,3 +104,37 @@ decks keep ngspice's own choice.
 edge where the last one had stopped, and ngspice ignored that stop and ran to
 the end of the transient. A frame now starts where the last one ended, and a
 stop in the past fails at once.
+
+**The comparator missed its noise budget with a larger MIM load alone.**
+Doubling the drain load from 14 to 29 fF cut the noise at ff_hot only to 302 uV
+and slowed the decision at ss_cold to 3.84 ns, because the whole decision at
+ss_cold scales with the load over the pair current. A shorter and wider pair of
+the same gate area carries about twice the current at ss_cold, so the load grew
+to about 25 fF of MOS gate without losing speed. The MOS-gate load also tracks
+the MOS trim units over process, which narrowed the trim step's spread, and the
+step was set to 0.58 LSB at tt so that the range still holds the worst offset
+at ss, 27 C.
+
+**The isolated-well input switch stopped converter runs.** Moving the switch,
+its follower and its cascode into isolated p-wells cut the worst voltage
+between two terminals from 2.16 V to 1.32 to 1.44 V, but the well diode of the
+isolation stopped two of 45 trim runs and one of five sine runs with "timestep
+too small", and the unpowered operating point at ss_cold with it. The first
+switch is back until the overstress is solved without that diode.
+
+**Top-plate wiring weighed the DAC groups unevenly.** With the first drawn
+halves the extracted ENOB at tt fell from 9.50 to 7.89 bits. The top-plate
+TopMetal1 straps crossed bottom-plate tracks of other groups, coupling 5.7, 4.4,
+2.3, 2.2 and 0.5 fF from 16C down to C. Straps on every row, grounded Metal5
+strips in the row gaps and tracks moved off the spare site brought it to 8.82
+bits. The LSB dummy, which couples 1.9 fF to the top plate beside the bridge,
+is the worst group left.
+
+**Narrow fingers from the kit's generator failed DRC.** Its gate contacts sat
+too close to the source and drain metal. The script lifts the gate contacts
+by 0.15 um, turns the generator's gate via off and joins the gates with its own
+Metal1 bar.
+
+**The LSB node started at 22 fF of parasitic.** A strapped mesh and shield bars
+1.8 um from the LSB straps caused it. The straps now form a tree and the
+shields sit 3 to 4.7 um further out.

@@ -334,8 +334,11 @@ stack -6.5 [dict get $rowy R1] 5 6
 label_on vss m6 [expr {$ring_west - 0.5}] [dict get $rowy R1] [expr {$ring_west + 0.5}] [expr {[dict get $rowy R1] + 0.5}]
 
 # MSB top plate
-# Straps run along rows A1 and C0 and join each column to its outer row; the
-# two halves meet in bars beside the central group.
+# Straps run along every row and join each column to its inner row; the two
+# halves meet in bars beside the central group. The outer rows get a strap of
+# their own, which joins nothing new, so that every unit has the same
+# TopMetal1 over the margin of its bottom plate and its fringe scales with
+# the unit count of the group.
 foreach {outer inner} {A0 A1 C1 C0} {
     set yo [dict get $rowy $outer]
     set yi [dict get $rowy $inner]
@@ -344,11 +347,25 @@ foreach {outer inner} {A0 A1 C1 C0} {
         rect m6 [expr {$x - 0.82}] [expr {min($yo, $yi)}] [expr {$x + 0.82}] [expr {max($yo, $yi)}]
     }
     rect m6 -9.02 [expr {$yi - 0.82}] 51.02 [expr {$yi + 0.82}]
+    rect m6 -3.2 [expr {$yo - 0.82}] 45.2 [expr {$yo + 0.82}]
 }
 set bar_y [expr {[dict get $rowy A1] + 0.82}]
 rect m6 -9.02 -$bar_y -7.38 $bar_y
 rect m6 49.38 -$bar_y 51.02 $bar_y
 label_on top m6 -9.02 -1.0 -7.38 1.0
+
+# grounded strips in the row gaps
+# The column straps cross the gaps between the two rows of each half above
+# bottom-plate tracks. A Metal5 strip on vss shields the tracks there.
+foreach {upper lower} {A0 A1 C0 C1} {
+    set y [expr {([dict get $rowy $upper] + [dict get $rowy $lower]) / 2.0}]
+    if {$upper eq "C0"} {
+        rect m5 $ring_west [expr {$y - 0.3}] 17.39 [expr {$y + 0.3}]
+        rect m5 18.61 [expr {$y - 0.3}] $ring_east [expr {$y + 0.3}]
+    } else {
+        rect m5 $ring_west [expr {$y - 0.3}] $ring_east [expr {$y + 0.3}]
+    }
+}
 
 # LSB node
 # The straps form a tree: every column joins B0 to B2, row B1 is strapped
@@ -432,12 +449,30 @@ take 21.0 [expr {$gap_c - 0.5}] 0.0
 take 18.0 [expr {$gap_c - 0.5}] [expr {$spare_via + 0.1}]
 
 set bottom_tracks {}
-proc add_tracks {net members candidates} {
+proc add_tracks {net members candidates {detour {}}} {
     global busy bottom_tracks
     set ytop -1e9
     foreach member $members {
         lassign $member y half
         set ytop [expr {max($ytop, $y - $half - 0.3)}]
+    }
+    if {[llength $detour]} {
+        lassign $detour xlow yjog
+        set x [first_free $candidates $yjog $ytop]
+        take $xlow $busy($net) $yjog
+        track $x $yjog $ytop
+        track $xlow $busy($net) $yjog
+        rect m3 [expr {min($x, $xlow) - 0.15}] [expr {$yjog - 0.15}] [expr {max($x, $xlow) + 0.15}] [expr {$yjog + 0.15}]
+        pad via3 $x $yjog 0.1
+        pad via3 $xlow $yjog 0.1
+        pad via3 $xlow $busy($net) 0.1
+        on_bus $net $xlow
+        lappend bottom_tracks [list $net $x]
+        foreach member $members {
+            lassign $member y half
+            pad via4 $x [expr {$y - $half - 0.3}] 0.1
+        }
+        return
     }
     set x [first_free $candidates $busy($net) $ytop]
     track $x $busy($net) $ytop
@@ -468,6 +503,10 @@ proc msb_candidates {column through_band} {
 }
 
 # MSB groups, column by column
+# The tracks of column 3 would pass under the spare site, whose bottom plate
+# is on the top plate. They leave it on a Metal3 jog below the central group
+# and run down under column 2 instead.
+set detours [dict create bm3,3,A0 {14.4 -11.6} bm1,3,A0 {13.8 -11.0}]
 for {set column 0} {$column < 8} {incr column} {
     foreach rows {{A0 A1} {C0 C1}} {
         set groups [dict create]
@@ -477,7 +516,10 @@ for {set column 0} {$column < 8} {incr column} {
             dict lappend groups $net [list [dict get $rowy $row] 2.0]
         }
         dict for {net members} $groups {
-            add_tracks $net $members [msb_candidates $column [expr {[lindex $rows 0] eq "A0"}]]
+            set detour {}
+            set key $net,$column,[lindex $rows 0]
+            if {[dict exists $detours $key]} { set detour [dict get $detours $key] }
+            add_tracks $net $members [msb_candidates $column [expr {[lindex $rows 0] eq "A0"}]] $detour
         }
     }
 }
@@ -499,11 +541,12 @@ for {set column 0} {$column < 7} {incr column} {
     dict for {net members} $groups {
         if {[string match bt* $net]} { continue }
         # The unit above the bridge leaves on a Metal3 jog, so that its track
-        # does not run under the bridge's bottom plate.
+        # does not run under the bridge's bottom plate. The jog goes east
+        # first, because the west tracks pass under the spare site.
         if {$column == 3 && [llength $members] == 1 && [lindex $members 0 0] > 0} {
             lassign [lindex $members 0] y half
             set yv [expr {$y + $half + 0.3}]
-            set xt [first_free {17.4 16.8 16.2 24.6 25.2 25.8} $busy($net) $yv]
+            set xt [first_free {24.6 25.2 25.8 17.4 16.8 16.2} $busy($net) $yv]
             track $xt $busy($net) $yv
             pad via3 $xt $busy($net) 0.1
             on_bus $net $xt

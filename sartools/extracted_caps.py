@@ -9,6 +9,14 @@ UNIT_FF = 24.6
 TOP_BUDGET_FF = 0.12 * 32 * UNIT_FF
 LSB_BUDGET_FF = 0.3 * UNIT_FF
 COUPLING_BUDGET_FF = 0.5
+WEIGHT_KEY = "dac_weight_matching"
+WEIGHT_BUDGET_LSB = 0.25
+
+# units of each switched group, and what one unit is worth in LSB
+MSB_GROUPS = {"bm4": 16, "bm3": 8, "bm2": 4, "bm1": 2, "bm0": 1}
+LSB_GROUPS = {"bl3": 8, "bl2": 4, "bl1": 2, "bl0": 1, "bd": 1}
+MSB_UNIT_LSB = 32.0
+LSB_UNIT_LSB = 1.0
 
 SCALES = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa]?)[a-z]*", re.I)
@@ -103,6 +111,42 @@ def summarise(capacitors, plates, top="top", lsb="lsb"):
     }
 
 
+def group_weights(figures):
+    """Wiring weight of each switched group against its proportional share.
+    A group's bottom plate moves charge onto the top plate and the LSB node
+    alike, so both couplings count, each at what a femtofarad there is worth.
+    Within each array the common part is a gain error, which the bridge trim
+    and the reference take up, and only the rest is a weight error. Groups
+    with no plate in the netlist are left out."""
+    present = figures.get("plates")
+    rows = []
+    for groups in (MSB_GROUPS, LSB_GROUPS):
+        if present is not None:
+            groups = {net: units for net, units in groups.items() if net in present}
+        if not groups:
+            continue
+        extra = {}
+        for net in groups:
+            to_top = figures["top_by_net"].get(net, 0.0)
+            to_lsb = figures["lsb_by_net"].get(net, 0.0)
+            extra[net] = (to_top * MSB_UNIT_LSB + to_lsb * LSB_UNIT_LSB) / UNIT_FF
+        per_unit = sum(extra.values()) / sum(groups.values())
+        for net, units in groups.items():
+            rows.append({
+                "net": net,
+                "units": units,
+                "top_ff": figures["top_by_net"].get(net, 0.0),
+                "lsb_ff": figures["lsb_by_net"].get(net, 0.0),
+                "deviation_lsb": extra[net] - units * per_unit,
+            })
+    return rows
+
+
+def worst_group(rows):
+    """The group whose weight is furthest from its share."""
+    return max(rows, key=lambda row: (abs(row["deviation_lsb"]), row["net"]))
+
+
 def report(figures):
     """Lines against the budgets, and whether every figure is inside its budget."""
     rows = [
@@ -118,25 +162,52 @@ def report(figures):
     lines.append(f"{'LSB to its own plates':26s} {figures['lsb_array_ff']:8.2f} fF  (adds to the LSB and trim capacitors)")
     largest = sorted(figures["lsb_by_net"].items(), key=lambda item: -item[1])[:6]
     lines.append("LSB node by net: " + ", ".join(f"{net} {value:.2f}" for net, value in largest))
-    return lines, passed
+
+    # list the group weights
+    rows = group_weights(figures)
+    lines.append(f"{'group':6s} {'units':>5s} {'to top':>8s} {'to lsb':>8s} {'weight off':>11s}")
+    for row in rows:
+        verdict = "ok" if abs(row["deviation_lsb"]) <= WEIGHT_BUDGET_LSB else "OVER"
+        lines.append(f"{row['net']:6s} {row['units']:5d} {row['top_ff']:5.2f} fF {row['lsb_ff']:5.2f} fF "
+                     f"{row['deviation_lsb']:+7.3f} LSB  {verdict}")
+    worst = worst_group(rows)
+    within = abs(worst["deviation_lsb"]) <= WEIGHT_BUDGET_LSB
+    lines.append(f"{'worst group weight':26s} {worst['deviation_lsb']:+8.3f} LSB ({worst['net']})  "
+                 f"budget {WEIGHT_BUDGET_LSB:.2f} LSB  {'ok' if within else 'OVER'}")
+    return lines, passed, within
+
+
+def listed(pending, key):
+    """Whether a pending list holds a row under the given key."""
+    with open(pending) as file:
+        return any(line.split()[:1] == [key] for line in file)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", nargs="?", default="build/extracted/dac_half.spice")
     parser.add_argument("--cell", default="dac_half")
+    parser.add_argument("--pending", help="a pending list whose row WEIGHT_KEY lets a weight miss pass as listed")
     arguments = parser.parse_args(argv)
     try:
         with open(arguments.netlist) as file:
             text = file.read()
         figures = summarise(read_capacitors(text, arguments.cell), read_plates(text, arguments.cell, "lsb"))
+        figures["plates"] = read_plates(text, arguments.cell, "top") | read_plates(text, arguments.cell, "lsb")
     except (OSError, NetlistError) as error:
         print(f"extracted_caps: {error}", file=sys.stderr)
         return 2
-    lines, passed = report(figures)
+    lines, passed, weights_within = report(figures)
     print(f"parasitics of {arguments.cell} from {arguments.netlist}")
     for line in lines:
         print(line)
+
+    # a weight miss fails unless the pending list names it
+    if not weights_within:
+        if arguments.pending and listed(arguments.pending, WEIGHT_KEY):
+            print(f"the group weights miss their budget, listed as {WEIGHT_KEY} in {arguments.pending}")
+        else:
+            passed = False
     return 0 if passed else 1
 
 

@@ -1,6 +1,7 @@
 import pytest
 
-from sartools.extracted_caps import NetlistError, main, read_capacitors, read_plates, summarise
+from sartools.extracted_caps import (NetlistError, group_weights, main, read_capacitors, read_plates, summarise,
+                                     worst_group)
 
 NETLIST = """* small extraction
 .subckt dac_half top lsb bl0 bm4 vss
@@ -85,3 +86,77 @@ def test_over_budget_fails(tmp_path):
     assert main([str(path)]) == 1
     path.write_text(NETLIST.replace("C5 lsb top 0.2f", "C5 lsb top 0.5f"))
     assert main([str(path)]) == 1
+
+
+def weights(top_by_net, lsb_by_net):
+    return {row["net"]: row for row in group_weights({"top_by_net": top_by_net, "lsb_by_net": lsb_by_net})}
+
+
+def test_group_weights_known_answer():
+    print("checking the group weights against a hand calculation")
+    rows = weights({"bm4": 16 * 0.5, "bm3": 8 * 0.5, "bm2": 4 * 0.5, "bm1": 2 * 0.5 + 0.246, "bm0": 0.5},
+                   {"bl3": 8 * 0.4, "bl2": 4 * 0.4, "bl1": 2 * 0.4, "bl0": 0.4 + 2.46, "bd": 0.4})
+    # 0.246 fF on the top plate is 0.32 LSB, shared out over 31 units
+    assert rows["bm1"]["deviation_lsb"] == pytest.approx(0.32 * 29 / 31)
+    assert rows["bm4"]["deviation_lsb"] == pytest.approx(-0.32 * 16 / 31)
+    # 2.46 fF on the LSB node is 0.1 LSB, shared out over 16 units
+    assert rows["bl0"]["deviation_lsb"] == pytest.approx(0.1 * 15 / 16)
+    assert rows["bl3"]["deviation_lsb"] == pytest.approx(-0.1 * 8 / 16)
+    assert rows["bm1"]["top_ff"] == pytest.approx(1.246)
+
+
+def test_lsb_group_on_the_top_plate_counts_at_msb_worth():
+    print("checking that an LSB group's coupling to the top plate counts 32 times")
+    rows = weights({"bl0": 0.123}, {})
+    assert rows["bl0"]["deviation_lsb"] == pytest.approx(0.123 * 32 / 24.6 * 15 / 16)
+
+
+def test_worst_group_in_either_order():
+    print("checking that the worst group does not depend on the order")
+    high = {"net": "bm1", "deviation_lsb": 0.4}
+    low = {"net": "bm4", "deviation_lsb": -0.6}
+    small = {"net": "bl3", "deviation_lsb": 0.1}
+    assert worst_group([high, low, small])["net"] == "bm4"
+    assert worst_group([small, low, high])["net"] == "bm4"
+    assert worst_group([high, small])["net"] == "bm1"
+    assert worst_group([small, high])["net"] == "bm1"
+
+
+def test_uneven_coupling_fails(tmp_path, capsys):
+    print("checking the exit status against the weight budget")
+    path = tmp_path / "net.spice"
+    uneven = NETLIST.replace("X2 top bm4 cap_cmim w=4u l=4u", "X2 top bm4 cap_cmim w=4u l=4u\nX4 top bm0 cap_cmim w=4u l=4u\nC8 bm0 top 0.3f")
+    path.write_text(uneven)
+    assert main([str(path)]) == 1
+    assert "worst group weight" in capsys.readouterr().out
+    path.write_text(uneven.replace("C8 bm0 top 0.3f", "C8 bm0 top 0.01f"))
+    assert main([str(path)]) == 0
+
+
+def test_garbled_netlist_fails(tmp_path, capsys):
+    print("checking that a garbled netlist gives no verdict")
+    path = tmp_path / "net.spice"
+    path.write_text(NETLIST.replace("C2 bm4 top 1.25e-15", "C2 bm4 top 1.25x-15"))
+    assert main([str(path)]) == 2
+    assert "worst group weight" not in capsys.readouterr().out
+
+
+def test_weight_miss_passes_only_when_listed(tmp_path):
+    print("checking that a weight miss needs its pending row")
+    path = tmp_path / "net.spice"
+    path.write_text(NETLIST.replace("X2 top bm4 cap_cmim w=4u l=4u", "X2 top bm4 cap_cmim w=4u l=4u\nX4 top bm0 cap_cmim w=4u l=4u\nC8 bm0 top 0.3f"))
+    pending = tmp_path / "pending"
+    pending.write_text("other_row    a reason\n")
+    assert main([str(path), "--pending", str(pending)]) == 1
+    pending.write_text("other_row    a reason\ndac_weight_matching    the reason\n")
+    assert main([str(path), "--pending", str(pending)]) == 0
+    assert main([str(path)]) == 1
+
+
+def test_listed_miss_keeps_the_capacitance_budgets(tmp_path):
+    print("checking that the pending row covers the weights alone")
+    path = tmp_path / "net.spice"
+    path.write_text(NETLIST.replace("X2 top bm4 cap_cmim w=4u l=4u", "X2 top bm4 cap_cmim w=4u l=4u\nX4 top bm0 cap_cmim w=4u l=4u\nC8 bm0 top 0.3f\nC9 lsb top 0.9f"))
+    pending = tmp_path / "pending"
+    pending.write_text("dac_weight_matching    the reason\n")
+    assert main([str(path), "--pending", str(pending)]) == 1

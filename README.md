@@ -13,32 +13,51 @@ clk, rst_n, tm[1:0], ctrim[4:0], btrim[2:0] -- sar_logic -- smp, lrst, shrt, ccl
 
 ## Results
 
-Every figure below is a schematic simulation, with junction areas and estimated wire loads on the DAC. None comes from an extracted layout or from the model yet. The converter rows come from `signoff run signoff/arobridgesar.toml` on commit 81e09ab, the CI run of this landing. The block figures come from `signoff sim signoff/arobridgesar.toml BENCH --corner CORNER` on the same commit.
+The DAC halves are drawn (see below) and every converter bench simulates their extraction. The block decks and the first converter figures come from `signoff sim signoff/arobridgesar.toml BENCH --corner CORNER` on this work's commits. Each figure says whether it is schematic or extracted. None comes from a model yet.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|
-| Sine-fit ENOB, 32 conversions (bits) | 9.39 | 9.19 | 9.07 | 9.52 | at least 8.5 | sine |
-| SFDR (dB) | 65.5 | 63.8 | 63.9 | 67.2 | | sine |
-| Power, analog supply plus Vrefp (uW) | 38.5 | 32.5 | 34.1 | 47.2 | at most 200 at tt | sine |
-| Offset-mode code against zero input (LSB) | 0 | 0 | 0 | 0 | at most 1 | zero |
-| VCM buffer phase margin, worse DAC load (deg) | 75.2 | 76.4 | 77.8 | 74.2 | at least 50 | vcm |
-| VCM buffer loop gain (dB) | 51.6 | 51.6 | 49.9 | 48.8 | at least 46 | vcm |
-| VCM error at DC (mV) | -0.19 | -0.53 | -0.22 | 0.23 | +-10 with offset | vcm |
-| VCM start-up (us) | 0.04 | 0.03 | 0.12 | 0.64 | | vcm |
-| DAC settling in 6 ns after the 16C step (LSB) | 0.021 | 0.027 | 0.027 | 0.024 | 0.25 | dac_settling |
-| Comparator decision at 0.1 LSB, 0.47 V common mode (ns) | 1.40 | 2.65 | 2.09 | 0.96 | 3 at ss_cold | comparator_decision |
-| Comparator trim step (LSB) | 0.49 | 0.25 | 0.42 | 0.79 | at most 1 | comparator_trim |
-| Comparator input noise, estimate from .noise (uV rms) | 279 | 205 | 337 | 358 | 250 at the worst corner | comparator_noise |
-| Input switch on-resistance, 0.1 to 0.9 V (ohm) | | 226 | | 160 | 300 at ss_cold | bootstrap_switch |
-| Input switch hold droop over 177 ns (LSB) | | 0.0002 | | 0.178 | 0.25 at ff_hot | bootstrap_switch |
+| Sine-fit ENOB, schematic DAC (bits) | 9.50 | | 9.49 | 9.47 | at least 8.5 | sine, `make sim` |
+| Sine-fit ENOB, extracted DAC (bits) | 8.82 | | | | at least 8.5 | sine |
+| Sine-fit ENOB, extracted DAC, 4 mismatch seeds at tt (bits) | 8.58 to 8.86 | | | | at least 8.5 | sine |
+| Power, extracted DAC (uW) | 53.3 | | | | at most 200 at tt | sine |
+| VCM at the sampling instants, schematic DAC (mV from its mean) | 7.5 | | 5.3 | 12.5 | at most 10 | sine |
+| Offset-mode code against zero input, schematic (LSB) | 0.5 | | | | at most 1 | zero |
+| DAC settling 6 ns after the 16C step, two extracted halves (LSB) | 0.027 | 0.0065 | 0.017 | 0.018 | at most 0.25 | dac_settling |
+| Comparator noise, an estimate from .noise (uV rms) | 175 | 131 | 221 | 217 | at most 250 | comparator_noise |
+| Comparator decision at 0.1 LSB, schematic (ns) | 1.20 | 2.66 | 1.67 | 0.77 | at most 3 at ss_cold | comparator_decision |
+| Comparator trim step, schematic (LSB) | 0.58 | 0.31 | 0.55 | 0.85 | at most 1 | comparator_trim |
+| VCM buffer phase margin, worse DAC load, schematic (deg) | 75.2 | 76.4 | 77.8 | 74.2 | at least 50 | vcm |
+| VCM buffer loop gain, schematic (dB) | 51.6 | 51.6 | 49.9 | 48.8 | at least 46 | vcm |
 
-The trim search on the 20 mismatch seeds at tt (trim bench) found an offset of 1.16 mV mean and 4.81 mV sigma before trim, 13.8 mV at most, and at most 1.34 mV after trim against the limit of 1.95 mV, with trim codes from 2 to 22.
+The extracted DAC loses about 0.7 bit against the schematic at tt, because the wiring of the top plate and the LSB node couples unevenly to the bottom plates of the groups. `make layout` prints each group's weight error, up to 2.3 LSB (the LSB dummy) against a budget of 0.25 LSB, and that miss stands in `signoff/pending`.
 
-Four figures miss their budget and stand in `signoff/pending`: the comparator noise, the VCM ripple during conversions at ff_hot, the CPU time of the sine bench, and a short drain-source overstress in the bootstrap switch. The model, the layout, the bridge test mode, the logic bench, the flow and the datasheet are not built yet.
+The trim search on 20 mismatch seeds, with the schematic DAC, gives an offset after trim of at most 0.97 mV at ss and at most 1.22 mV at ff, both at 1.2 V and 27 C, where the tester trims (`make trim-sweep`, against 1.95 mV). Seed 7 at tt trims from 1.53 mV to 0.28 mV with code 14.
+
+Every unit capacitor of `dac_half` gets its own mismatch draw. A seeded run of the cell moved all 52 capacitor instances, each differently, with a sigma of 0.26% for a unit.
+
+## Power-up
+
+The reference switches sit in n-wells on Vrefp, so the supplies can come up in either order. With Vrefp up and VDD at 0 V the macro draws only the divider's 4.6 to 5.7 uA from Vrefp, and at most 18 uA at the edge (sequencing deck, schematic, four corners).
+
+## Layout
+
+![The drawn P-side DAC half](doc/dac_half_layout.png)
+
+`make layout` draws the P-side `dac_half` with `layout/dac_half.tcl` in Magic from the kit's generators, runs signoff's DRC, LVS and extraction on `signoff/dac_half.toml`, checks LU.b and the wide-metal spacing rules with `sartools/layout_rules.py`, and prints the extracted capacitances against their budgets. The MSB units sit in common centroid around a central group that holds the bridge, the LSB array with its dummy and the bridge trim, inside a ring of dummy units. The switches and their drivers stand in a row below.
+
+| Extracted figure | Value | Budget |
+|---|---|---|
+| Top-plate parasitic | 48.3 fF | 94.5 fF (12% of 32C) |
+| LSB-node parasitic Cp,L | 6.98 fF | 7.38 fF (0.3 C) |
+| LSB node to top plate | 0.33 fF | 0.5 fF |
+| DRC errors (kit's KLayout deck) | 0 | 0 |
+| LVS | match | match |
+| Area | 27,437 um2 | |
 
 ## Running it
 
-You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog 13, Python 3 with NumPy and pytest, and `signoff`, the sign-off command that judges every row of the specification. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog 13, Magic, KLayout with its Python module, Python 3 with NumPy and pytest, and `signoff`, the sign-off command that judges every row of the specification. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 To convert the sine of the specification on transistors at any process, temperature and supply:
 
@@ -52,7 +71,7 @@ To run the tests and the whole sign-off as CI does:
 make check
 ```
 
-`make trim SEED=7` plays the tester's comparator trim search on one mismatch draw at tt. `make layout`, `make model` and `make datasheet` are not built yet.
+`make trim SEED=7` plays the tester's comparator trim search on one mismatch draw at tt. `make trim-sweep` runs it on 20 seeds at ss and at ff, 1.2 V, 27 C. `make crossings` runs the block decks and the sine bench at the 22 crossings of the specification's ranges. `make layout` builds and checks the drawn DAC half. `make model` and `make datasheet` are not built yet.
 
 ## Layout of the project
 
@@ -64,33 +83,39 @@ make check
 | `sartools/` | Sine fit and spectrum, code reading, the trim search and the command benches |
 | `tests/` | Tests of the Python code |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review findings and design notes |
+| `layout/` | The Magic script of the drawn DAC half and its picture script |
+| `doc/` | Design review findings, design notes and the crossing table |
 
 ## Benches
 
 | Bench | Kind | Figures | Corners |
 |---|---|---|---|
-| sine | command | enob, sndr_db, sfdr_db, power_uw, cpu_s | all |
+| sine | command | enob, sndr_db, sfdr_db, power_uw, vcm_sample_error_mv, cpu_s | all, and 4 mismatch seeds at tt |
 | zero | deck with a post script | code_delta_lsb | all |
-| trim | command, one ngspice session per seed | offset_before_mv, offset_after_mv, ctrim_code | tt, 20 seeds |
-| vcm | deck | pm_deg, ugf_hz, dc_gain_db, vcm_error_mv, startup_us | all |
-| dac_settling | deck | settle_m4_lsb, settle_l3_lsb, lsb_reset_mv | all |
+| trim | command, one ngspice session per seed | offset_before_mv, offset_after_mv, ctrim_code, slow_decisions | tt, 20 seeds |
+| vcm | deck | pm_deg, ugf_hz, dc_gain_db, vcm_error_mv, first_pole_ratio, startup_us | all |
+| dac_settling | deck, two DAC halves in complement on the VCM buffer with the comparator as load | settle_m4_lsb, settle_l3_lsb, lsb_reset_mv, vcm_kick_mv | all |
 | comparator_decision | deck | decide_ns_cm470, decide_ns_cm500, decide_ns | all |
 | comparator_trim | deck | trip_mv, trim_step_lsb, trim_range_lsb | all |
 | comparator_noise | deck | noise_uv_rms, an estimate from .noise | all |
-| bootstrap_switch | deck | ron_max_ohm, track_error_lsb, hold_droop_lsb, injection_mv, sine_fit_error_lsb | all |
+| comparator_memory | deck | memory_uv | all |
+| bootstrap_switch | deck | stress_max_v, ron_max_ohm, track_error_lsb, hold_droop_lsb, injection_mv, sine_fit_error_lsb, sample_gain, sample_delay_ps | outside CI |
+| sequencing | deck, both power-up orders | peak and settled currents from Vrefp and VDD | all |
 
-The sequencer runs inside ngspice through d_cosim and Icarus Verilog. Its outputs reach the analog blocks 1.5 ns after the clock edge and the gated comparator clock 0.3 ns after it, which is the logic delay that the DAC settling window allows.
+The sequencer runs inside ngspice through d_cosim and Icarus Verilog. Its outputs reach the analog blocks 1.5 ns after the clock edge and the gated comparator clock 0.3 ns after it, which is the logic delay that the DAC settling window allows. Every converter deck ramps its supply, reference, bias and inputs from 0 V over 100 ns and starts the transient from that unpowered state, and holds the sequencer in reset until 110 ns. Each trim search step is a short frame that pulses the reset, so the offset-mode search and the offset bisection run on first decisions.
 
 ## CPU time
 
-Each figure is the CPU time of one run on one thread, from the CI run on commit 81e09ab. The whole CI run took 909 s of wall time on 8 cores and 6760 s of CPU time.
+Each figure is the CPU time of one run on one thread, from `signoff sim` and `make sim` runs of this work on a loaded machine.
 
 | Bench | CPU time a run | Runs in CI |
 |---|---|---|
-| sine | 536 to 578 s | 4 corners |
-| trim | 177 to 213 s | 20 seeds at tt |
-| zero | about 135 s | 4 corners |
-| vcm | about 30 s | 4 corners |
+| sine, schematic DAC | 890 to 995 s | |
+| sine, extracted DAC | about 1260 s | 4 corners and 4 seeds |
+| trim | 165 to 255 s | 20 seeds at tt |
+| zero | about 180 s | 4 corners |
+| dac_settling, extracted | 49 to 64 s | 4 corners in each configuration |
+| vcm, sequencing | about 60 s | 4 corners |
+| bootstrap_switch | about 150 s | none |
 
-The sine bench misses the 6-minute budget of the plan. The block benches run outside CI in 5 to 95 s each, except bootstrap_switch, which simulates 6.2 us and takes 7 to 15 minutes.
+The sine bench misses the 6-minute budget of the plan, and stands in `signoff/pending` with the three settings that were tried.
