@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases by hand and reported only faults that they could
 show. A second reading of the plan added S1 to S3. The table keeps each finding,
-its severity, the fix and the test or run that covers it, with the figures of
-the CI run on commit 81e09ab and of signoff sim on the same commit, all on the
-schematic. Open means that the covering run is part of later work.
+its severity, the fix and the test or run that covers it. A review of the first
+circuit added F1 to F9, and a review of the plan change P1 to P5. The figures
+come from signoff sim and make runs of this work, each marked schematic or
+extracted. Open means that the covering run is part of later work.
 
 .. list-table::
    :header-rows: 1
@@ -127,48 +128,59 @@ schematic. Open means that the covering run is part of later work.
        cross-coupled NOR pair, and the reference stack shares the VCM gate,
        whose thresholds do not overlap.
      - vcm_sample_error_mv of the sine bench at every corner (own row,
-       at most 10 mV) and the vcm_kick deck.
+       at most 10 mV): 7.5, 5.3 and 12.5 mV at tt, ss_hot and ff_hot on the
+       schematic DAC, 9.5 mV at tt extracted. The switches no longer overlap,
+       but the turn-on charge of the VCM branches still kicks VCM when every
+       plate returns to it, so the row stands in the pending list.
    * - F2
      - Comparator noise of 279 to 358 uV at tt, ss_hot and ff_hot against
        250 uV.
      - medium
      - More integrating capacitance on MOS-gate loads behind a shorter and
        wider input pair of the same gate area, the trim units scaled in step.
-     - comparator_noise deck at every corner (own row, at most 250 uV), with
-       comparator_decision (at most 3 ns at ss_cold) and comparator_trim
-       (step at most 1 LSB).
+     - comparator_noise deck at every corner (own row, at most 250 uV): 131
+       to 221 uV. comparator_decision gives 2.66 ns at ss_cold and
+       comparator_trim a step of 0.31 to 0.85 LSB, all schematic.
    * - F3
      - The gate-discharge cascode of the input switch saw up to 1.59 V drain
        to source at each sampling edge.
      - high
      - Isolated p-wells for the boosted devices and the cascode, a wider
        cascode and a slower pull.
-     - stress_max_v of the bootstrap_switch deck at every corner (own row,
-       at most 1.32 V).
+     - stress_max_v of the bootstrap_switch deck, schematic: 1.32 to 1.44 V
+       with isolated wells, whose well diode then stopped converter runs, and
+       2.16 V at tt with the first switch, which stands. Listed as pending.
    * - F4
      - The converter decks converged only through ngspice's transient
        fallback, which failed at one corner of the grid.
      - high
      - Every converter and block deck ramps its supplies from 0 V.
-     - The sine bench over the crossing grid (make crossings) and every deck
-       of the CI run.
+     - Every deck of the CI run starts from its ramp. The converter decks
+       start with uic because the unpowered operating point still failed at
+       ss_cold. The block decks ran at the 22 crossings, and the sine bench
+       did not (listed as pending).
    * - F5
      - The trim range was shown at typical process only.
      - medium
      - The trim step follows MOS-gate units, about 0.58 LSB at tt and 0.48
        LSB at ss, 27 C.
-     - make trim-sweep, 20 seeds at ss and ff, 1.2 V, 27 C, outside CI.
+     - make trim-sweep, 20 seeds at ss and ff, 1.2 V, 27 C, outside CI,
+       schematic DAC: every seed trims, to at most 0.97 mV at ss and 1.22 mV
+       at ff, against 1.95 mV.
    * - F6
      - The settling deck loaded the top plate with 30 fF, and the vcm deck
        held copies of the buffer's divider and capacitor.
      - medium
      - The decks instantiate the real cells.
-     - dac_settling and vcm decks at every corner.
+     - dac_settling (two extracted halves, the real buffer and comparator)
+       and vcm decks at every corner and at the 22 crossings.
    * - F7
      - With vrefp up and vdd down, the reference switches drew 56 mA.
      - medium
      - The reference stack sits in an n-well on vrefp.
-     - sequencing deck at every corner.
+     - sequencing deck at every corner, schematic: with vdd at 0 V Vrefp
+       supplies only the divider, 4.6 to 5.7 uA, and at most 18 uA at the
+       edge (own row, at most 0.1 mA).
    * - F8
      - The sine bench took 536 to 578 s a corner against 6 minutes.
      - medium
@@ -194,7 +206,8 @@ schematic. Open means that the covering run is part of later work.
      - high
      - The settling deck runs two halves in complement and reports the
        differential error.
-     - The settling row of the drawn block at every corner.
+     - The settling row of the drawn block at every corner: 0.0065 to 0.027
+       LSB extracted.
    * - P3
      - The bridge bench in whole frames would not fit CI.
      - high
