@@ -138,3 +138,9 @@ Metal1 bar.
 **The LSB node started at 22 fF of parasitic.** A strapped mesh and shield bars
 1.8 um from the LSB straps caused it. The straps now form a tree and the
 shields sit 3 to 4.7 um further out.
+
+**The sine runs of a loaded CI run hit a wall-clock limit.** With the extracted
+DAC a sine run takes about 21 CPU minutes, and with eight runs and other
+simulations on eight cores the deck's own 30-minute limit on ngspice stopped
+them. The deck runner has no wall-clock limit now, and signoff bounds the sine
+bench at 75 minutes.

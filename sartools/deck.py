@@ -113,8 +113,12 @@ def write_spiceinit(folder):
     return environment
 
 
-def run_ngspice(deck, folder, timeout=1800):
-    """Run one deck in batch mode and fail on any error in its log."""
+def run_ngspice(deck, folder):
+    """Run one deck in batch mode and fail on any error in its log.
+
+    The run has no wall-clock limit of its own, because its time depends on
+    the load of the machine. signoff bounds a bench with its minutes.
+    """
     folder = Path(folder)
     environment = write_spiceinit(folder)
     log = folder / (Path(deck).stem + ".log")
@@ -122,7 +126,7 @@ def run_ngspice(deck, folder, timeout=1800):
         result = subprocess.run(
             ["ngspice", "-b", str(deck)],
             cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-            env=environment, timeout=timeout,
+            env=environment,
         )
     text = log.read_text(errors="replace")
     if result.returncode != 0:
