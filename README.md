@@ -27,8 +27,8 @@ The DAC halves are drawn (see below) and every converter bench simulates their e
 | Comparator noise, an estimate from .noise (uV rms) | 175 | 131 | 221 | 217 | at most 250 | comparator_noise |
 | Comparator decision at 0.1 LSB, schematic (ns) | 1.20 | 2.66 | 1.67 | 0.77 | at most 3 at ss_cold | comparator_decision |
 | Comparator trim step, schematic (LSB) | 0.58 | 0.31 | 0.55 | 0.85 | at most 1 | comparator_trim |
-| VCM buffer phase margin, worse DAC load, schematic (deg) | 75.2 | 76.4 | 77.8 | 74.2 | at least 50 | vcm |
-| VCM buffer loop gain, schematic (dB) | 51.6 | 51.6 | 49.9 | 48.8 | at least 46 | vcm |
+| VCM buffer phase margin, worse DAC load, schematic buffer and DAC (deg) | 75.2 | 76.4 | 77.8 | 74.2 | at least 50 | vcm, before the DAC was drawn |
+| VCM buffer loop gain, schematic buffer and DAC (dB) | 51.6 | 51.6 | 49.9 | 48.8 | at least 46 | vcm, before the DAC was drawn |
 
 The extracted DAC loses about 0.7 bit against the schematic at tt, because the wiring of the top plate and the LSB node couples unevenly to the bottom plates of the groups. `make layout` prints each group's weight error, up to 2.3 LSB (the LSB dummy) against a budget of 0.25 LSB, and that miss stands in `signoff/pending`.
 
