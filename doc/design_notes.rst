@@ -130,6 +130,26 @@ strips in the row gaps and tracks moved off the spare site brought it to 8.82
 bits. The LSB dummy, which couples 1.9 fF to the top plate beside the bridge,
 is the worst group left.
 
+**The spare site and the bridge route weighed the groups unevenly.** The spare
+MSB site had both plates on the top plate, so its bottom plate coupled 0.3 to
+0.5 fF into each unit beside it, and the bridge route ran on Metal4 under the
+LSB dummy. The spare is now a dummy on vss, the route runs on Metal3 under a
+grounded Metal4 cover, grounded Metal5 strips sit in the gaps above and below
+the bridge, and the top-plate short moved west of the array. The route's
+contact between rows C0 and C1 of column 4 still adds about 0.2 fF to each
+unit beside it, so those two sites now hold a 4C and a 16C unit. The worst
+group weight error fell from 1.21 to 0.074 LSB, as the mended report below
+reads both layouts, and the extracted ENOB at tt
+rose from 8.82 to 9.32 bits (sine at tt, extracted DAC).
+
+**The weight report counted the top plate twice over.** It valued a
+femtofarad on the top plate at 32/24.6 LSB, but an MSB unit is worth 16 LSB of
+the differential code (the 16C step is 256 LSB), so every MSB-side error was
+shown at twice its size. It also took the LSB dummy into the common share of
+its array, although the dummy switches only in the bridge test. With both
+mended, the groups of the earlier layout read at most 1.21 LSB (the dummy) and
+0.60 LSB (16C).
+
 **Narrow fingers from the kit's generator failed DRC.** Its gate contacts sat
 too close to the source and drain metal. The script lifts the gate contacts
 by 0.15 um, turns the generator's gate via off and joins the gates with its own

@@ -237,16 +237,21 @@ set rowy [dict create R1 30.8 A0 24.4 A1 18.0 B0 6.4 B1 0.0 B2 -6.4 C0 -18.0 C1 
 set ring_west -13.5
 set ring_east 55.5
 set gap_c [expr {([dict get $rowy C0] + [dict get $rowy C1]) / 2.0}]
-set spare_via [expr {[dict get $rowy C0] - 2.3}]
+set spare_x 18.0
+set bridge_x 21.0
+set contact_x 23.81
 proc msb_x {column} { return [expr {6.0 * $column}] }
 proc band_x {column} { return [expr {3.0 + 6.0 * $column}] }
 
 # MSB sites in common centroid, point symmetric about the bridge
+# The bridge route meets the top plate between the units of column 4 in rows
+# C0 and C1 and adds about 0.2 fF to each of them, so a 4C and a 16C unit
+# sit there, where that costs the least weight error.
 set msb_sites {
-    A0 {bm4 bm4 bm4 bm3 bm3 bm4 bm4 bm4}
-    A1 {bm4 bm3 bm2 bm1 bm0 bm2 bm3 bm4}
-    C0 {bm4 bm3 bm2 spare bm1 bm2 bm3 bm4}
-    C1 {bm4 bm4 bm4 bm3 bm3 bm4 bm4 bm4}
+    A0 {bm4 bm4 bm3 bm4 bm3 bm4 bm4 bm4}
+    A1 {bm4 bm3 bm1 bm2 bm0 bm2 bm3 bm4}
+    C0 {bm4 bm3 bm2 spare bm2 bm1 bm3 bm4}
+    C1 {bm4 bm4 bm4 bm3 bm4 bm3 bm4 bm4}
 }
 
 # central group, LSB array around the bridge with the trim beside it
@@ -338,15 +343,21 @@ label_on vss m6 [expr {$ring_west - 0.5}] [dict get $rowy R1] [expr {$ring_west 
 # halves meet in bars beside the central group. The outer rows get a strap of
 # their own, which joins nothing new, so that every unit has the same
 # TopMetal1 over the margin of its bottom plate and its fringe scales with
-# the unit count of the group.
+# the unit count of the group. The straps leave out the spare site.
 foreach {outer inner} {A0 A1 C1 C0} {
     set yo [dict get $rowy $outer]
     set yi [dict get $rowy $inner]
     for {set column 0} {$column < 8} {incr column} {
         set x [msb_x $column]
+        if {[lindex [dict get $msb_sites $inner] $column] eq "spare"} { continue }
         rect m6 [expr {$x - 0.82}] [expr {min($yo, $yi)}] [expr {$x + 0.82}] [expr {max($yo, $yi)}]
     }
-    rect m6 -9.02 [expr {$yi - 0.82}] 51.02 [expr {$yi + 0.82}]
+    if {"spare" in [dict get $msb_sites $inner]} {
+        rect m6 -9.02 [expr {$yi - 0.82}] [expr {$spare_x - 2.6}] [expr {$yi + 0.82}]
+        rect m6 [expr {$spare_x + 2.6}] [expr {$yi - 0.82}] 51.02 [expr {$yi + 0.82}]
+    } else {
+        rect m6 -9.02 [expr {$yi - 0.82}] 51.02 [expr {$yi + 0.82}]
+    }
     rect m6 -3.2 [expr {$yo - 0.82}] 45.2 [expr {$yo + 0.82}]
 }
 set bar_y [expr {[dict get $rowy A1] + 0.82}]
@@ -360,8 +371,8 @@ label_on top m6 -9.02 -1.0 -7.38 1.0
 foreach {upper lower} {A0 A1 C0 C1} {
     set y [expr {([dict get $rowy $upper] + [dict get $rowy $lower]) / 2.0}]
     if {$upper eq "C0"} {
-        rect m5 $ring_west [expr {$y - 0.3}] 17.39 [expr {$y + 0.3}]
-        rect m5 18.61 [expr {$y - 0.3}] $ring_east [expr {$y + 0.3}]
+        rect m5 $ring_west [expr {$y - 0.3}] [expr {$contact_x - 0.55}] [expr {$y + 0.3}]
+        rect m5 [expr {$contact_x + 0.55}] [expr {$y - 0.3}] $ring_east [expr {$y + 0.3}]
     } else {
         rect m5 $ring_west [expr {$y - 0.3}] $ring_east [expr {$y + 0.3}]
     }
@@ -397,6 +408,19 @@ rect m6 46.06 -$lane 47.7 $lane
 pad via5 -4.88 0 0.31
 label_on vss m6 -5.7 -1.0 -4.06 1.0
 rect m5 -11.5 -0.5 -4.45 0.5
+
+# spare MSB site as a dummy
+# Both plates go to vss, the top plate up to the shield and the bottom plate
+# into the grounded strip below it, so the neighbours see no top plate here.
+set spare_y [dict get $rowy C0]
+rect m6 [expr {$spare_x - 0.82}] [expr {$spare_y + 1.0}] [expr {$spare_x + 0.82}] -$lane
+rect m5 [expr {$spare_x - 0.5}] $gap_c [expr {$spare_x + 0.5}] [expr {$spare_y - 2.5}]
+
+# The unit below the spare gets a short strap over the margin of its bottom
+# plate, up to the TopMetal1 space from the spare, so that its fringe comes
+# close to that of the other units.
+set below_y [dict get $rowy C1]
+rect m6 [expr {$spare_x - 0.82}] [expr {$below_y + 1.0}] [expr {$spare_x + 0.82}] [expr {$spare_y - 1.8 - 1.64}]
 
 # bottom-plate tracks
 # Tracks are Metal4 lines on a 0.6 um grid, each under its units' plates.
@@ -443,36 +467,18 @@ foreach net $channel_nets {
 }
 set channel_bottom [expr {$busy(vrefp) - 0.3}]
 
-# reserved spots: LSB reset contact, bridge route, top-plate short
+# reserved spots: LSB reset contact, bridge route and its shield
 take 9.0 2.6 3.8
-take 21.0 [expr {$gap_c - 0.5}] 0.0
-take 18.0 [expr {$gap_c - 0.5}] [expr {$spare_via + 0.1}]
+foreach x {19.8 20.4 21.0 21.6 22.2} { take $x [expr {$gap_c - 0.5}] 14.0 }
+foreach x {22.2 22.8 23.4 24.0} { take $x [expr {$gap_c - 0.5}] [expr {$gap_c + 0.5}] }
 
 set bottom_tracks {}
-proc add_tracks {net members candidates {detour {}}} {
+proc add_tracks {net members candidates} {
     global busy bottom_tracks
     set ytop -1e9
     foreach member $members {
         lassign $member y half
         set ytop [expr {max($ytop, $y - $half - 0.3)}]
-    }
-    if {[llength $detour]} {
-        lassign $detour xlow yjog
-        set x [first_free $candidates $yjog $ytop]
-        take $xlow $busy($net) $yjog
-        track $x $yjog $ytop
-        track $xlow $busy($net) $yjog
-        rect m3 [expr {min($x, $xlow) - 0.15}] [expr {$yjog - 0.15}] [expr {max($x, $xlow) + 0.15}] [expr {$yjog + 0.15}]
-        pad via3 $x $yjog 0.1
-        pad via3 $xlow $yjog 0.1
-        pad via3 $xlow $busy($net) 0.1
-        on_bus $net $xlow
-        lappend bottom_tracks [list $net $x]
-        foreach member $members {
-            lassign $member y half
-            pad via4 $x [expr {$y - $half - 0.3}] 0.1
-        }
-        return
     }
     set x [first_free $candidates $busy($net) $ytop]
     track $x $busy($net) $ytop
@@ -503,10 +509,6 @@ proc msb_candidates {column through_band} {
 }
 
 # MSB groups, column by column
-# The tracks of column 3 would pass under the spare site, whose bottom plate
-# is on the top plate. They leave it on a Metal3 jog below the central group
-# and run down under column 2 instead.
-set detours [dict create bm3,3,A0 {14.4 -11.6} bm1,3,A0 {13.8 -11.0}]
 for {set column 0} {$column < 8} {incr column} {
     foreach rows {{A0 A1} {C0 C1}} {
         set groups [dict create]
@@ -516,10 +518,7 @@ for {set column 0} {$column < 8} {incr column} {
             dict lappend groups $net [list [dict get $rowy $row] 2.0]
         }
         dict for {net members} $groups {
-            set detour {}
-            set key $net,$column,[lindex $rows 0]
-            if {[dict exists $detours $key]} { set detour [dict get $detours $key] }
-            add_tracks $net $members [msb_candidates $column [expr {[lindex $rows 0] eq "A0"}]] $detour
+            add_tracks $net $members [msb_candidates $column [expr {[lindex $rows 0] eq "A0"}]]
         }
     }
 }
@@ -541,12 +540,11 @@ for {set column 0} {$column < 7} {incr column} {
     dict for {net members} $groups {
         if {[string match bt* $net]} { continue }
         # The unit above the bridge leaves on a Metal3 jog, so that its track
-        # does not run under the bridge's bottom plate. The jog goes east
-        # first, because the west tracks pass under the spare site.
+        # does not run under the bridge's bottom plate.
         if {$column == 3 && [llength $members] == 1 && [lindex $members 0 0] > 0} {
             lassign [lindex $members 0] y half
             set yv [expr {$y + $half + 0.3}]
-            set xt [first_free {24.6 25.2 25.8 17.4 16.8 16.2} $busy($net) $yv]
+            set xt [first_free {24.6 25.2 25.8 26.4 27.0 27.6} $busy($net) $yv]
             track $xt $busy($net) $yv
             pad via3 $xt $busy($net) 0.1
             on_bus $net $xt
@@ -566,21 +564,41 @@ for {set column 0} {$column < 7} {incr column} {
 add_tracks vss [list [list [dict get $rowy R2] 2.0]] [list $ring_west [expr {$ring_west + 0.6}] [expr {$ring_west - 0.6}]]
 
 # bridge bottom plate to the MSB top plate
-# The route runs under the dummy LSB unit and the shield, then jogs on Metal3
-# to a contact under the top-plate strap between rows C0 and C1. The spare MSB
-# site takes both plates on the top plate, so LVS drops it as shorted.
-pad via4 21.0 -2.4925 0.1
-track 21.0 $gap_c -2.4925
-stack 21.0 $gap_c 3 4
-rect m3 17.85 [expr {$gap_c - 0.15}] 21.15 [expr {$gap_c + 0.15}]
-stack 18.0 $gap_c 3 6
-track 18.0 $gap_c $spare_via
-pad via4 18.0 $spare_via 0.1
+# The route runs on Metal3 under a grounded Metal4 cover down to the strip
+# between rows C0 and C1, then jogs east to a contact under the top-plate
+# strap of column 4. Without the cover the route couples 0.5 fF into the
+# dummy LSB unit above it. The top via sits as far west and as low as the
+# TopMetal1 enclosure and the Metal5 space allow, away from the 4C plate
+# and from the 8C track at 24.6 um.
+set plate_y -2.4925
+pad via4 $bridge_x $plate_y 0.1
+pad m4 $bridge_x $plate_y 0.2
+pad via3 $bridge_x $plate_y 0.1
+rect m3 [expr {$bridge_x - 0.15}] [expr {$gap_c - 0.15}] [expr {$bridge_x + 0.15}] [expr {$plate_y + 0.15}]
+rect m3 [expr {$bridge_x - 0.15}] [expr {$gap_c - 0.15}] [expr {$contact_x + 0.15}] [expr {$gap_c + 0.15}]
+stack $contact_x $gap_c 3 4
+pad via4 $contact_x $gap_c 0.1
+pad via5 $contact_x [expr {$gap_c - 0.08}] 0.31
+rect m4 [expr {$bridge_x - 0.9}] [expr {$gap_c - 0.9}] [expr {$bridge_x + 0.9}] [expr {$plate_y - 0.46}]
+rect m4 [expr {$bridge_x - 1.35}] [expr {-$lane}] [expr {$bridge_x + 1.35}] [expr {$plate_y - 0.46}]
+rect m4 [expr {$bridge_x - 0.9}] [expr {$gap_c - 0.9}] [expr {$contact_x - 0.65}] [expr {$gap_c + 0.9}]
+pad via4 $bridge_x $gap_c 0.1
+
+# grounded strips beside the bridge
+# The bridge plate faces the dummy below and the unit C above across 1 um.
+# A Metal5 strip on vss in each gap takes that sidewall coupling off both.
+foreach y {-3.3 3.3} {
+    rect m5 [expr {$bridge_x - 2.85}] [expr {$y - 0.2}] [expr {$bridge_x + 2.85}] [expr {$y + 0.2}]
+    pad via4 $bridge_x $y 0.1
+}
+track $bridge_x 3.3 [expr {$lane - 0.82}]
+stack $bridge_x [expr {$lane - 0.82}] 4 6
 
 # transistors under the array
 # The LSB reset sits under the central group next to its contact, and the
-# top-plate short under row C1 next to the bridge route, so neither node
-# needs a long wire. Their gates, sources and ties leave on Metal2.
+# top-plate short west of the array under the end of the row C0 strap, so
+# neither node needs a long wire and no top-plate wire passes under a group
+# plate. Their gates, sources and ties leave on Metal2.
 set local_lines {}
 proc local_mos {width length left top drain_x drain_y gate_net source_net tie_x} {
     global local_lines
@@ -604,7 +622,9 @@ proc local_mos {width length left top drain_x drain_y gate_net source_net tie_x}
 }
 stack 9.0 3.2 3 6
 local_mos 2.0 0.5 4.4 1.8 9.0 3.2 lrst vcm 3.0
-local_mos 4.0 0.5 12.4 [expr {$gap_c - 0.9}] 18.0 $gap_c shrt vcm 11.0
+set short_y [dict get $rowy C0]
+stack -5.0 $short_y 3 6
+local_mos 4.0 0.5 -10.6 [expr {$gap_c - 0.9}] -5.0 $short_y shrt vcm -12.0
 
 # bridge trim switches
 # They sit under row B2 with short Metal2 runs to their plates: a trim plate

@@ -143,9 +143,13 @@ def shim_reversals(text):
     return len(re.findall(SHIM_REVERSAL, text, flags=re.MULTILINE))
 
 
-def sequencer_model():
+def sequencer_model(root=ROOT):
     """The d_cosim model of the compiled sequencer."""
-    compiled = ROOT / "build" / "rtl" / "sar_cosim.vvp"
+    compiled = root / "build" / "rtl" / "sar_cosim.vvp"
     if not compiled.is_file():
         raise SimulationError(f"{compiled} is missing, run make rtl first")
+
+    # ngspice lowercases the whole model line, quoted path included
+    if str(compiled) != str(compiled).lower():
+        raise SimulationError(f"{compiled} has capitals, which ngspice would lowercase; use a checkout path without them")
     return f'.model sar_sequencer d_cosim simulation="ivlng" sim_args=["{compiled}"] delay=0.3n'

@@ -13,9 +13,12 @@ WEIGHT_KEY = "dac_weight_matching"
 WEIGHT_BUDGET_LSB = 0.25
 
 # units of each switched group, and what one unit is worth in LSB
+# The LSB dummy switches only in the bridge test, so it takes no part in the
+# common share of its array and is judged against the share of the others.
 MSB_GROUPS = {"bm4": 16, "bm3": 8, "bm2": 4, "bm1": 2, "bm0": 1}
 LSB_GROUPS = {"bl3": 8, "bl2": 4, "bl1": 2, "bl0": 1, "bd": 1}
-MSB_UNIT_LSB = 32.0
+MSB_UNIT_LSB = 16.0
+TEST_ONLY_GROUPS = {"bd"}
 LSB_UNIT_LSB = 1.0
 
 SCALES = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -130,7 +133,8 @@ def group_weights(figures):
             to_top = figures["top_by_net"].get(net, 0.0)
             to_lsb = figures["lsb_by_net"].get(net, 0.0)
             extra[net] = (to_top * MSB_UNIT_LSB + to_lsb * LSB_UNIT_LSB) / UNIT_FF
-        per_unit = sum(extra.values()) / sum(groups.values())
+        converting = [net for net in groups if net not in TEST_ONLY_GROUPS] or list(groups)
+        per_unit = sum(extra[net] for net in converting) / sum(groups[net] for net in converting)
         for net, units in groups.items():
             rows.append({
                 "net": net,

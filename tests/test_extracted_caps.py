@@ -96,19 +96,29 @@ def test_group_weights_known_answer():
     print("checking the group weights against a hand calculation")
     rows = weights({"bm4": 16 * 0.5, "bm3": 8 * 0.5, "bm2": 4 * 0.5, "bm1": 2 * 0.5 + 0.246, "bm0": 0.5},
                    {"bl3": 8 * 0.4, "bl2": 4 * 0.4, "bl1": 2 * 0.4, "bl0": 0.4 + 2.46, "bd": 0.4})
-    # 0.246 fF on the top plate is 0.32 LSB, shared out over 31 units
-    assert rows["bm1"]["deviation_lsb"] == pytest.approx(0.32 * 29 / 31)
-    assert rows["bm4"]["deviation_lsb"] == pytest.approx(-0.32 * 16 / 31)
-    # 2.46 fF on the LSB node is 0.1 LSB, shared out over 16 units
-    assert rows["bl0"]["deviation_lsb"] == pytest.approx(0.1 * 15 / 16)
-    assert rows["bl3"]["deviation_lsb"] == pytest.approx(-0.1 * 8 / 16)
+    # 0.246 fF on the top plate is 0.16 LSB, shared out over 31 units
+    assert rows["bm1"]["deviation_lsb"] == pytest.approx(0.16 * 29 / 31)
+    assert rows["bm4"]["deviation_lsb"] == pytest.approx(-0.16 * 16 / 31)
+    # 2.46 fF on the LSB node is 0.1 LSB, shared out over the 15 converting units
+    assert rows["bl0"]["deviation_lsb"] == pytest.approx(0.1 * 14 / 15)
+    assert rows["bl3"]["deviation_lsb"] == pytest.approx(-0.1 * 8 / 15)
+    assert rows["bd"]["deviation_lsb"] == pytest.approx(-0.1 / 15)
     assert rows["bm1"]["top_ff"] == pytest.approx(1.246)
 
 
 def test_lsb_group_on_the_top_plate_counts_at_msb_worth():
-    print("checking that an LSB group's coupling to the top plate counts 32 times")
+    print("checking that an LSB group's coupling to the top plate counts 16 times")
     rows = weights({"bl0": 0.123}, {})
-    assert rows["bl0"]["deviation_lsb"] == pytest.approx(0.123 * 32 / 24.6 * 15 / 16)
+    assert rows["bl0"]["deviation_lsb"] == pytest.approx(0.123 * 16 / 24.6 * 14 / 15)
+
+
+def test_dummy_stays_out_of_the_common_share():
+    print("checking that the LSB dummy is judged against the converting groups")
+    rows = weights({}, {"bl3": 8 * 0.4, "bl2": 4 * 0.4, "bl1": 2 * 0.4, "bl0": 0.4, "bd": 0.4 + 2.46})
+    assert rows["bd"]["deviation_lsb"] == pytest.approx(0.1)
+    assert rows["bl3"]["deviation_lsb"] == pytest.approx(0.0)
+    rows = weights({}, {"bl3": 8 * 0.4, "bl2": 4 * 0.4, "bl1": 2 * 0.4, "bl0": 0.4, "bd": 0.4 - 2.46})
+    assert rows["bd"]["deviation_lsb"] == pytest.approx(-0.1)
 
 
 def test_worst_group_in_either_order():
@@ -125,11 +135,11 @@ def test_worst_group_in_either_order():
 def test_uneven_coupling_fails(tmp_path, capsys):
     print("checking the exit status against the weight budget")
     path = tmp_path / "net.spice"
-    uneven = NETLIST.replace("X2 top bm4 cap_cmim w=4u l=4u", "X2 top bm4 cap_cmim w=4u l=4u\nX4 top bm0 cap_cmim w=4u l=4u\nC8 bm0 top 0.3f")
+    uneven = NETLIST.replace("X2 top bm4 cap_cmim w=4u l=4u", "X2 top bm4 cap_cmim w=4u l=4u\nX4 top bm0 cap_cmim w=4u l=4u\nC8 bm0 top 0.6f")
     path.write_text(uneven)
     assert main([str(path)]) == 1
     assert "worst group weight" in capsys.readouterr().out
-    path.write_text(uneven.replace("C8 bm0 top 0.3f", "C8 bm0 top 0.01f"))
+    path.write_text(uneven.replace("C8 bm0 top 0.6f", "C8 bm0 top 0.01f"))
     assert main([str(path)]) == 0
 
 
@@ -144,7 +154,7 @@ def test_garbled_netlist_fails(tmp_path, capsys):
 def test_weight_miss_passes_only_when_listed(tmp_path):
     print("checking that a weight miss needs its pending row")
     path = tmp_path / "net.spice"
-    path.write_text(NETLIST.replace("X2 top bm4 cap_cmim w=4u l=4u", "X2 top bm4 cap_cmim w=4u l=4u\nX4 top bm0 cap_cmim w=4u l=4u\nC8 bm0 top 0.3f"))
+    path.write_text(NETLIST.replace("X2 top bm4 cap_cmim w=4u l=4u", "X2 top bm4 cap_cmim w=4u l=4u\nX4 top bm0 cap_cmim w=4u l=4u\nC8 bm0 top 0.6f"))
     pending = tmp_path / "pending"
     pending.write_text("other_row    a reason\n")
     assert main([str(path), "--pending", str(pending)]) == 1
@@ -156,7 +166,7 @@ def test_weight_miss_passes_only_when_listed(tmp_path):
 def test_listed_miss_keeps_the_capacitance_budgets(tmp_path):
     print("checking that the pending row covers the weights alone")
     path = tmp_path / "net.spice"
-    path.write_text(NETLIST.replace("X2 top bm4 cap_cmim w=4u l=4u", "X2 top bm4 cap_cmim w=4u l=4u\nX4 top bm0 cap_cmim w=4u l=4u\nC8 bm0 top 0.3f\nC9 lsb top 0.9f"))
+    path.write_text(NETLIST.replace("X2 top bm4 cap_cmim w=4u l=4u", "X2 top bm4 cap_cmim w=4u l=4u\nX4 top bm0 cap_cmim w=4u l=4u\nC8 bm0 top 0.6f\nC9 lsb top 0.9f"))
     pending = tmp_path / "pending"
     pending.write_text("dac_weight_matching    the reason\n")
     assert main([str(path), "--pending", str(pending)]) == 1

@@ -18,19 +18,19 @@ The DAC halves are drawn (see below) and every converter bench simulates their e
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|
 | Sine-fit ENOB, schematic DAC (bits) | 9.50 | | 9.49 | 9.47 | at least 8.5 | sine, `make sim` |
-| Sine-fit ENOB, extracted DAC (bits) | 8.82 | | | | at least 8.5 | sine |
+| Sine-fit ENOB, extracted DAC (bits) | 9.32 | | | | at least 8.5 | sine |
 | Sine-fit ENOB, extracted DAC, 4 mismatch seeds at tt (bits) | 8.58 to 8.86 | | | | at least 8.5 | sine |
-| Power, extracted DAC (uW) | 53.3 | | | | at most 200 at tt | sine |
+| Power, extracted DAC (uW) | 53.1 | | | | at most 200 at tt | sine |
 | VCM at the sampling instants, schematic DAC (mV from its mean) | 7.5 | | 5.3 | 12.5 | at most 10 | sine |
 | Offset-mode code against zero input, schematic (LSB) | 0.5 | | | | at most 1 | zero |
-| DAC settling 6 ns after the 16C step, two extracted halves (LSB) | 0.027 | 0.0065 | 0.017 | 0.018 | at most 0.25 | dac_settling |
+| DAC settling 6 ns after the 16C step, two extracted halves (LSB) | 0.027 | 0.0095 | 0.019 | 0.018 | at most 0.25 | dac_settling |
 | Comparator noise, an estimate from .noise (uV rms) | 175 | 131 | 221 | 217 | at most 250 | comparator_noise |
 | Comparator decision at 0.1 LSB, schematic (ns) | 1.20 | 2.66 | 1.67 | 0.77 | at most 3 at ss_cold | comparator_decision |
 | Comparator trim step, schematic (LSB) | 0.58 | 0.31 | 0.55 | 0.85 | at most 1 | comparator_trim |
 | VCM buffer phase margin, worse DAC load, schematic buffer and DAC (deg) | 75.2 | 76.4 | 77.8 | 74.2 | at least 50 | vcm, before the DAC was drawn |
 | VCM buffer loop gain, schematic buffer and DAC (dB) | 51.6 | 51.6 | 49.9 | 48.8 | at least 46 | vcm, before the DAC was drawn |
 
-The extracted DAC loses about 0.7 bit against the schematic at tt, because the wiring of the top plate and the LSB node couples unevenly to the bottom plates of the groups. `make layout` prints each group's weight error, up to 2.3 LSB (the LSB dummy) against a budget of 0.25 LSB, and that miss stands in `signoff/pending`.
+The extracted DAC loses about 0.2 bit against the schematic at tt, because the wiring of the top plate and the LSB node still couples slightly unevenly to the bottom plates of the groups. `make layout` prints each group's weight error, at most 0.074 LSB (the 4C group) against a budget of 0.25 LSB. A femtofarad from a bottom plate to the top plate is worth 16/24.6 LSB and one to the LSB node 1/24.6 LSB. The LSB dummy switches only in the bridge test, so it is judged against the share of the converting LSB groups. The four mismatch seeds were run on the earlier layout, which gave 8.82 bits at tt without mismatch.
 
 The trim search on 20 mismatch seeds, with the schematic DAC, gives an offset after trim of at most 0.97 mV at ss and at most 1.22 mV at ff, both at 1.2 V and 27 C, where the tester trims (`make trim-sweep`, against 1.95 mV). Seed 7 at tt trims from 1.53 mV to 0.28 mV with code 14.
 
@@ -44,13 +44,14 @@ The reference switches sit in n-wells on Vrefp, so the supplies can come up in e
 
 ![The drawn P-side DAC half](doc/dac_half_layout.png)
 
-`make layout` draws the P-side `dac_half` with `layout/dac_half.tcl` in Magic from the kit's generators, runs signoff's DRC, LVS and extraction on `signoff/dac_half.toml`, checks LU.b and the wide-metal spacing rules with `sartools/layout_rules.py`, and prints the extracted capacitances against their budgets. The MSB units sit in common centroid around a central group that holds the bridge, the LSB array with its dummy and the bridge trim, inside a ring of dummy units. The switches and their drivers stand in a row below.
+`make layout` draws the P-side `dac_half` with `layout/dac_half.tcl` in Magic from the kit's generators, runs signoff's DRC, LVS and extraction on `signoff/dac_half.toml`, checks LU.b and the wide-metal spacing rules with `sartools/layout_rules.py`, and prints the extracted capacitances against their budgets. The MSB units sit in common centroid around a central group that holds the bridge, the LSB array with its dummy and the bridge trim, inside a ring of dummy units. The spare MSB site is a dummy unit on vss. The switches and their drivers stand in a row below.
 
 | Extracted figure | Value | Budget |
 |---|---|---|
-| Top-plate parasitic | 48.3 fF | 94.5 fF (12% of 32C) |
-| LSB-node parasitic Cp,L | 6.98 fF | 7.38 fF (0.3 C) |
-| LSB node to top plate | 0.33 fF | 0.5 fF |
+| Top-plate parasitic | 56.2 fF | 94.5 fF (12% of 32C) |
+| LSB-node parasitic Cp,L | 7.14 fF | 7.38 fF (0.3 C) |
+| LSB node to top plate | 0.30 fF | 0.5 fF |
+| Worst group weight error | 0.074 LSB (4C) | 0.25 LSB |
 | DRC errors (kit's KLayout deck) | 0 | 0 |
 | LVS | match | match |
 | Area | 27,437 um2 | |
