@@ -73,6 +73,16 @@ its threshold before the PMOS turns on below 1.0 V less its threshold. Both
 cuts moved the same charge through VCM on a 16-unit switch with 400 fF, within
 1 fC at tt, ss_cold and ff_hot.
 
+**VCM rose each time every plate returned to it.** With break-before-make
+switches, the VCM branches of all switches still turn on together at the end
+of a conversion and push VCM up, and the class A output, sinking 2.15 uA, took
+about 70 ns to bring it back. VCM sat 14.0 mV above its mean at the sampling
+instants at ff_hot (sine at ff_hot, extracted DAC). The output now sinks
+4.3 uA, and an NMOS on the output, whose gate follows the first-stage node
+through 150 fF, sinks the kick while it lasts. The same bench on the same layout with that buffer
+gives 5.1 mV at ff_hot, and the vcm deck gives a phase margin of 74.1 to 77.3
+degrees and a loop gain of at least 48.5 dB over the four corners.
+
 **Vrefp drove 56 mA into an unpowered supply.** The reference PMOS had their
 n-wells on vdd, so with vrefp up first their junctions conducted. The
 reference stack now sits in its own n-well on vrefp. The sequencing deck

@@ -3,11 +3,13 @@
 .subckt vcm_amp inp inm ibias out vdd vss
 
 * mirror the bias current
-xbias ibias ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; takes the 2 uA bias, L=4u for low sink gds
-xtail tail ibias vss vss sg13_lv_nmos w=24u l=4u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u ; 6x, weak inversion leaves 0.05 V over Vdsat at ss_cold
-xsink out ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1x, second-stage current
+xbias ibias ibias vss vss sg13_lv_nmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; takes the 2 uA bias, L=8u for low sink gds
+xtail tail ibias vss vss sg13_lv_nmos w=96u l=8u ng=12 as=20.16p ad=18.24p ps=117u pd=100.6u ; 12x, 60 mV over Vdsat at ss_cold
+xsink out ibias vss vss sg13_lv_nmos w=16u l=8u ng=2 as=5.76p ad=3.04p ps=33.44u pd=16.76u ; 2x, 4.3 uA, sets 48 dB of loop gain at ff_hot
 
 * compare inp with the output
+* The pair is kept narrow, because a wider pair couples more of the tail swing
+* into the 1 pF tap and pulls the first-stage pole down.
 xinm diode inm tail vss sg13_lv_nmos w=24u l=2u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u ; L=2u: Vth 0.30 V at ss_cold, 48 um2 for offset
 xinp first inp tail vss sg13_lv_nmos w=24u l=2u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u ; L=2u: Vth 0.30 V at ss_cold, 48 um2 for offset
 
@@ -20,7 +22,16 @@ xmirror first diode vdd vdd sg13_lv_pmos w=13.5u l=1u ng=18 as=2.79p ad=2.565p p
 xshunt first first vdd vdd sg13_lv_pmos w=1.5u l=1u ng=2 as=0.51p ad=0.285p ps=4.36u pd=2.26u ; 2 of the 20 load fingers
 
 * drive the output
-xdrive out first vdd vdd sg13_lv_pmos w=5.25u l=1u ng=7 as=1.11p ad=1.11p ps=8.96u pd=8.96u ; load current density at 2.15 uA, no systematic offset
+xdrive out first vdd vdd sg13_lv_pmos w=5.25u l=1u ng=7 as=1.11p ad=1.11p ps=8.96u pd=8.96u ; load current density at 4.3 uA, no systematic offset
+
+* sink the return kick
+* xcb copies the first-stage rise onto xboost, which sinks the kick of the
+* VCM branches at the end of a conversion far faster than the class A sink.
+* At rest xrb holds the boost gate at the bias voltage, where the short
+* channel keeps xboost below 0.2 uA.
+xboost out boost vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum L for a high threshold, W=1u limits its gds at ff_hot
+xcb first boost cap_cmim w=10u l=10u ; 150 fF, passes over 80% of the first-stage swing to the boost gate
+xrb boost ibias vss rhigh w=0.5u l=310u b=0 ; 0.9 Mohm, 140 ns with xcb, holds over the kick and settles after start-up
 
 * compensate
 * The decoupling capacitor sets the dominant pole, so Cc only loads the

@@ -27,8 +27,8 @@ The DAC halves are drawn (see below) and every converter bench simulates their e
 | Comparator noise, an estimate from .noise (uV rms) | 175 | 131 | 221 | 217 | at most 250 | comparator_noise |
 | Comparator decision at 0.1 LSB, schematic (ns) | 1.20 | 2.66 | 1.67 | 0.77 | at most 3 at ss_cold | comparator_decision |
 | Comparator trim step, schematic (LSB) | 0.58 | 0.31 | 0.55 | 0.85 | at most 1 | comparator_trim |
-| VCM buffer phase margin, worse DAC load, schematic buffer and DAC (deg) | 75.2 | 76.4 | 77.8 | 74.2 | at least 50 | vcm, before the DAC was drawn |
-| VCM buffer loop gain, schematic buffer and DAC (dB) | 51.6 | 51.6 | 49.9 | 48.8 | at least 46 | vcm, before the DAC was drawn |
+| VCM buffer phase margin, worse DAC load, schematic buffer and DAC (deg) | 75.0 | 76.4 | 77.3 | 74.1 | at least 50 | vcm |
+| VCM buffer loop gain, schematic buffer and DAC (dB) | 51.1 | 51.1 | 49.3 | 48.5 | at least 46 | vcm |
 
 The extracted DAC loses about 0.2 bit against the schematic at tt, because the wiring of the top plate and the LSB node still couples slightly unevenly to the bottom plates of the groups. `make layout` prints each group's weight error, at most 0.074 LSB (the 4C group) against a budget of 0.25 LSB. A femtofarad from a bottom plate to the top plate is worth 16/24.6 LSB and one to the LSB node 1/24.6 LSB. The LSB dummy switches only in the bridge test, so it is judged against the share of the converting LSB groups. The four mismatch seeds were run on the earlier layout, which gave 8.82 bits at tt without mismatch.
 
@@ -101,6 +101,7 @@ make check
 | comparator_noise | deck | noise_uv_rms, an estimate from .noise | all |
 | comparator_memory | deck | memory_uv | all |
 | bootstrap_switch | deck | stress_max_v, ron_max_ohm, track_error_lsb, hold_droop_lsb, injection_mv, sine_fit_error_lsb, sample_gain, sample_delay_ps | outside CI |
+| vcm_kick | deck, both DAC halves returning to VCM at the end of a conversion | vcm_sample_error_mv, vcm_return_peak_mv, vcm_convert_error_mv, vcm_rest_drift_mv | outside CI |
 | sequencing | deck, both power-up orders | peak and settled currents from Vrefp and VDD | all |
 
 The sequencer runs inside ngspice through d_cosim and Icarus Verilog. Its outputs reach the analog blocks 1.5 ns after the clock edge and the gated comparator clock 0.3 ns after it, which is the logic delay that the DAC settling window allows. Every converter deck ramps its supply, reference, bias and inputs from 0 V over 100 ns and starts the transient from that unpowered state, and holds the sequencer in reset until 110 ns. Each trim search step is a short frame that pulses the reset, so the offset-mode search and the offset bisection run on first decisions.
