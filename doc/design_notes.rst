@@ -110,6 +110,15 @@ to 8.30 bits. The zero deck also stopped with "timestep too small" at 1.48 us.
 xtrtol = 12 moved 30 codes and reltol = 2e-3 with xtrtol = 7 moved 29. The
 decks keep ngspice's own choice.
 
+**The sine bench's time goes into the transistor model.** A profile of the
+run at tt put about 57% of the CPU time in the PSP model and 12% in the maths
+library that it calls, and under 0.1% in the sequencer and its bridges. About
+23% of the attempted time points are rejected, all by the truncation error
+check. A clock with smooth edges and a breakpoint 2 ps after each crossing
+cut the points at the clock edges from 41 to 4 a cycle and kept every code of
+the reference run, but saved only 8% of the iterations, so the decks keep
+the pulse clock. The sine bench now prints its time points and iterations.
+
 **A trim frame stopped in the past.** Each frame started by running to the
 edge where the last one had stopped, and ngspice ignored that stop and ran to
 the end of the transient. A frame now starts where the last one ended, and a

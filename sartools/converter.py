@@ -30,18 +30,19 @@ def level(bit):
     return "{vdd}" if bit else "0"
 
 
-def converter_lines(corner, vinp, vinn, ctrim=16, btrim=3, test_mode=0):
+def converter_lines(corner, vinp, vinn, ctrim=16, btrim=3, test_mode=0, folder=None):
     """Deck lines of the converter, its sequencer and the bench around it.
 
     vinp and vinn are the source specifications of the two input generators,
-    each of which feeds its pin through 50 ohm with 5 pF at the pin.
+    each of which feeds its pin through 50 ohm with 5 pF at the pin. A batch
+    run passes its folder, from which the sequencer is named.
     """
     lines = [f"* converter at {corner.name}"]
     lines += header_lines(corner)
     lines += [
         f".include {ROOT}/spice/adc.spice",
         f".include {ROOT}/benches/sequencer.spice",
-        sequencer_model(),
+        sequencer_model(folder),
         "",
         "* ramp the supply, reference and bias",
         f"vdd vdd_source 0 pwl(0 0 {RAMP:g} {{vdd}})",

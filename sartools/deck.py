@@ -20,6 +20,14 @@ DIODE_CORNER = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
 # fraction of a time step late, so it is counted, not failed.
 SHIM_REVERSAL = r"^Error: time reversal \(.*\) in Icarus Shim VPI!$"
 
+# transient counts that rusage prints, by the figure names of the benches
+RUN_STATISTICS = {
+    "time_points": "Transient timepoints",
+    "accepted_points": "Accepted timepoints",
+    "rejected_points": "Rejected timepoints",
+    "iterations": "Transient iterations",
+}
+
 FAILURE_PATTERNS = [
     r"^\s*Error(?!: time reversal \(.*\) in Icarus Shim VPI!$)",
     r"timestep too small",
@@ -27,6 +35,7 @@ FAILURE_PATTERNS = [
     r"Transient solution failed",
     r"doAnalyses: TRAN",
     r"could not find a valid modelname",
+    r"Unable to open input file",
 ]
 
 
@@ -143,13 +152,25 @@ def shim_reversals(text):
     return len(re.findall(SHIM_REVERSAL, text, flags=re.MULTILINE))
 
 
-def sequencer_model(root=ROOT):
-    """The d_cosim model of the compiled sequencer."""
+def run_statistics(text):
+    """The transient counts of a log that ran rusage, by figure name."""
+    figures = {}
+    for name, label in RUN_STATISTICS.items():
+        found = re.search(rf"^{label} = (\d+)$", text, flags=re.MULTILINE)
+        if found:
+            figures[name] = int(found.group(1))
+    return figures
+
+
+def sequencer_model(folder=None, root=ROOT):
+    """The d_cosim model of the compiled sequencer, for a run in folder."""
     compiled = root / "build" / "rtl" / "sar_cosim.vvp"
     if not compiled.is_file():
         raise SimulationError(f"{compiled} is missing, run make rtl first")
 
-    # ngspice lowercases the whole model line, quoted path included
-    if str(compiled) != str(compiled).lower():
-        raise SimulationError(f"{compiled} has capitals, which ngspice would lowercase; use a checkout path without them")
-    return f'.model sar_sequencer d_cosim simulation="ivlng" sim_args=["{compiled}"] delay=0.3n'
+    # ngspice lowercases the whole model line, quoted path included, so a
+    # batch run names the sequencer from its own folder
+    path = os.path.relpath(compiled, folder) if folder else str(compiled)
+    if path != path.lower():
+        raise SimulationError(f"{path} has capitals, which ngspice would lowercase; use a checkout path without them")
+    return f'.model sar_sequencer d_cosim simulation="ivlng" sim_args=["{path}"] delay=0.3n'

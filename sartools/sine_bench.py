@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import converter
-from .deck import ROOT, SimulationError, corner_from_environment, run_ngspice, shim_reversals
+from .deck import ROOT, SimulationError, corner_from_environment, run_ngspice, run_statistics, shim_reversals
 from .sinefit import RecordError, fit_sine
 from .waves import WaveError, mean_power, read_codes, read_table, sampled_deviation
 
@@ -19,10 +19,10 @@ PEAK_PER_SIDE = 0.4
 COMMON_MODE = 0.5
 
 
-def sine_deck(corner, ctrim, btrim):
+def sine_deck(corner, ctrim, btrim, folder=None):
     vinp = f"sin({COMMON_MODE} {PEAK_PER_SIDE} {INPUT_HZ:.8g})"
     vinn = f"sin({COMMON_MODE} {-PEAK_PER_SIDE} {INPUT_HZ:.8g})"
-    lines = converter.converter_lines(corner, vinp, vinn, ctrim=ctrim, btrim=btrim)
+    lines = converter.converter_lines(corner, vinp, vinn, ctrim=ctrim, btrim=btrim, folder=folder)
 
     stop = converter.conversion_start(WARM_UP + RECORD) + 3e-9
     saved = ["v(valid)"] + [f"v({bit})" for bit in converter.DATA_BITS]
@@ -33,6 +33,7 @@ def sine_deck(corner, ctrim, btrim):
         ".control",
         "save " + " ".join(saved),
         "run",
+        "rusage all",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
@@ -73,7 +74,7 @@ def main(argv=None):
     print(f"sine bench at {corner.name}: {corner.process}, {corner.vdd:g} V, {corner.temp:g} C, run in {folder}")
 
     deck = folder / "sine.sp"
-    deck.write_text(sine_deck(corner, arguments.ctrim, arguments.btrim))
+    deck.write_text(sine_deck(corner, arguments.ctrim, arguments.btrim, folder))
     try:
         log = run_ngspice(deck, folder)
         table = read_table(folder / "sine.dat")
@@ -94,6 +95,8 @@ def main(argv=None):
     print(f"amplitude_lsb = {fit['amplitude']:.3f}")
     print(f"cpu_s = {cpu.children_user + cpu.children_system:.1f}")
     print(f"cosim_reversals = {shim_reversals(log)}")
+    for name, count in run_statistics(log).items():
+        print(f"{name} = {count}")
     return 0
 
 

@@ -1,6 +1,6 @@
 import pytest
 
-from sartools.deck import SimulationError, sequencer_model
+from sartools.deck import SimulationError, run_statistics, sequencer_model
 
 
 def compiled_under(root):
@@ -13,7 +13,7 @@ def compiled_under(root):
 def test_model_names_the_compiled_sequencer(tmp_path):
     print("checking the d_cosim model line")
     compiled = compiled_under(tmp_path / "checkout")
-    line = sequencer_model(tmp_path / "checkout")
+    line = sequencer_model(root=tmp_path / "checkout")
     assert f'sim_args=["{compiled}"]' in line
     assert 'simulation="ivlng"' in line
 
@@ -21,11 +21,32 @@ def test_model_names_the_compiled_sequencer(tmp_path):
 def test_missing_sequencer_fails(tmp_path):
     print("checking a missing compiled sequencer")
     with pytest.raises(SimulationError, match="make rtl"):
-        sequencer_model(tmp_path / "checkout")
+        sequencer_model(root=tmp_path / "checkout")
 
 
 def test_path_with_capitals_fails(tmp_path):
     print("checking a checkout path that ngspice would lowercase")
     compiled_under(tmp_path / "Checkout")
     with pytest.raises(SimulationError, match="capitals"):
-        sequencer_model(tmp_path / "Checkout")
+        sequencer_model(root=tmp_path / "Checkout")
+
+
+def test_batch_run_names_the_sequencer_from_its_folder(tmp_path):
+    print("checking the sequencer path from a run folder under a checkout with capitals")
+    root = tmp_path / "Checkout"
+    compiled_under(root)
+    line = sequencer_model(root / "build" / "sim" / "tt", root)
+    assert 'sim_args=["../../rtl/sar_cosim.vvp"]' in line
+
+
+def test_run_statistics_are_read_from_rusage():
+    print("checking the transient counts of a log")
+    text = ("Total iterations = 27826\n"
+            "Transient iterations = 27814\n"
+            "Transient timepoints = 8409\n"
+            "Accepted timepoints = 6504\n"
+            "Rejected timepoints = 1905\n"
+            "Transient iterations for the last time point = 0\n")
+    assert run_statistics(text) == {"time_points": 8409, "accepted_points": 6504, "rejected_points": 1905,
+                                    "iterations": 27814}
+    assert run_statistics("Note: Simulation executed from .control section\n") == {}

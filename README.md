@@ -91,7 +91,7 @@ make check
 
 | Bench | Kind | Figures | Corners |
 |---|---|---|---|
-| sine | command | enob, sndr_db, sfdr_db, power_uw, vcm_sample_error_mv, cpu_s | all, and 4 mismatch seeds at tt |
+| sine | command | enob, sndr_db, sfdr_db, power_uw, vcm_sample_error_mv, vcm_mean_v, cpu_s, time_points, accepted_points, rejected_points, iterations | all, and 4 mismatch seeds at tt |
 | zero | deck with a post script | code_delta_lsb | all |
 | trim | command, one ngspice session per seed | offset_before_mv, offset_after_mv, ctrim_code, slow_decisions | tt, 20 seeds |
 | vcm | deck | pm_deg, ugf_hz, dc_gain_db, vcm_error_mv, first_pole_ratio, startup_us | all |
@@ -113,7 +113,7 @@ Each figure is the CPU time of one run on one thread, from `signoff sim` and `ma
 | Bench | CPU time a run | Runs in CI |
 |---|---|---|
 | sine, schematic DAC | 890 to 995 s | |
-| sine, extracted DAC | about 1260 s | 4 corners and 4 seeds |
+| sine, extracted DAC | 1260 to 1660 s | 4 corners and 4 seeds |
 | trim | 165 to 255 s | 20 seeds at tt |
 | zero | about 180 s | 4 corners |
 | dac_settling, extracted | 49 to 64 s | 4 corners in each configuration |
