@@ -147,63 +147,60 @@ save v(pin_r1) v(out_r1) v(pin_r5) v(out_r5) v(pin_r9) v(out_r9)
 save v(out_tone0) v(out_tone1) v(out_tone2) v(out_tone3) v(out_tone4) v(out_tone5) v(out_tone6) v(out_tone7)
 foreach case low high
   save v(pin_{$case})
-  save v(xsw_{$case}.boost) v(xsw_{$case}.bottom) v(xsw_{$case}.bottom_pull) v(xsw_{$case}.bottom_stack) v(xsw_{$case}.cap_bottom) v(xsw_{$case}.cap_top) v(xsw_{$case}.hold) v(xsw_{$case}.hold_late)
-  save v(xsw_{$case}.hold_late_n) v(xsw_{$case}.hold_n) v(xsw_{$case}.hold_raw) v(xsw_{$case}.hold_stack) v(xsw_{$case}.lift_gate) v(xsw_{$case}.smp_buf) v(xsw_{$case}.smp_n) v(xsw_{$case}.tail)
-  save v(xsw_{$case}.track) v(xsw_{$case}.track_late) v(xsw_{$case}.track_late_n) v(xsw_{$case}.track_n) v(xsw_{$case}.track_raw) v(xsw_{$case}.track_stack)
+  save v(xsw_{$case}.boost) v(xsw_{$case}.cap_bottom) v(xsw_{$case}.cap_top) v(xsw_{$case}.clamp1) v(xsw_{$case}.clamp2) v(xsw_{$case}.drop) v(xsw_{$case}.hold) v(xsw_{$case}.hold_delay)
+  save v(xsw_{$case}.hold_delay_n) v(xsw_{$case}.hold_late) v(xsw_{$case}.hold_late_n) v(xsw_{$case}.hold_n) v(xsw_{$case}.hold_stack) v(xsw_{$case}.kick) v(xsw_{$case}.kick_late) v(xsw_{$case}.kick_late_n)
+  save v(xsw_{$case}.kick_n) v(xsw_{$case}.kick_stack) v(xsw_{$case}.lift_gate) v(xsw_{$case}.local) v(xsw_{$case}.smp_n) v(xsw_{$case}.smp_scaled)
 end
 tran 50p 851n
 
 * find the worst voltage across any two terminals of a device
 * Both preset edges and both measured edges reach every extreme of 0 to 1 V.
+* The last line of each case takes the isolated well, its deep n-well and the substrate.
 define larger(x, y) ((x) + (y) + abs((x) - (y)))/2
 define across(d, g, s, b) larger(larger(larger(vecmax(abs(d - g)), vecmax(abs(d - s))), larger(vecmax(abs(d - b)), vecmax(abs(g - s)))), larger(vecmax(abs(g - b)), vecmax(abs(s - b))))
 let stress = 0
 foreach case low high
-  let stress = larger(stress, across(v(xsw_{$case}.smp_n), v(smp), v(vdd), v(vdd)))
-  let stress = larger(stress, across(v(xsw_{$case}.smp_n), v(smp), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.smp_buf), v(xsw_{$case}.smp_n), v(vdd), v(vdd)))
-  let stress = larger(stress, across(v(xsw_{$case}.smp_buf), v(xsw_{$case}.smp_n), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.track_stack), v(xsw_{$case}.smp_n), v(vdd), v(vdd)))
-  let stress = larger(stress, across(v(xsw_{$case}.track_raw), v(xsw_{$case}.hold_late), v(xsw_{$case}.track_stack), v(vdd)))
-  let stress = larger(stress, across(v(xsw_{$case}.track_raw), v(xsw_{$case}.smp_n), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.track_raw), v(xsw_{$case}.hold_late), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.track_n), v(xsw_{$case}.track_raw), v(vdd), v(vdd)))
-  let stress = larger(stress, across(v(xsw_{$case}.track_n), v(xsw_{$case}.track_raw), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.track), v(xsw_{$case}.track_n), v(vdd), v(vdd)))
-  let stress = larger(stress, across(v(xsw_{$case}.track), v(xsw_{$case}.track_n), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.track_late_n), v(xsw_{$case}.track), v(vdd), v(vdd)))
-  let stress = larger(stress, across(v(xsw_{$case}.track_late_n), v(xsw_{$case}.track), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.track_late), v(xsw_{$case}.track_late_n), v(vdd), v(vdd)))
-  let stress = larger(stress, across(v(xsw_{$case}.track_late), v(xsw_{$case}.track_late_n), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.hold_stack), v(xsw_{$case}.smp_buf), v(vdd), v(vdd)))
-  let stress = larger(stress, across(v(xsw_{$case}.hold_raw), v(xsw_{$case}.track_late), v(xsw_{$case}.hold_stack), v(vdd)))
-  let stress = larger(stress, across(v(xsw_{$case}.hold_raw), v(xsw_{$case}.smp_buf), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.hold_raw), v(xsw_{$case}.track_late), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.hold_n), v(xsw_{$case}.hold_raw), v(vdd), v(vdd)))
-  let stress = larger(stress, across(v(xsw_{$case}.hold_n), v(xsw_{$case}.hold_raw), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.hold), v(xsw_{$case}.hold_n), v(vdd), v(vdd)))
+  let stress = larger(stress, across(v(xsw_{$case}.local), v(xsw_{$case}.local), v(xsw_{$case}.clamp1), 0))
+  let stress = larger(stress, across(v(xsw_{$case}.clamp1), v(xsw_{$case}.clamp1), v(xsw_{$case}.clamp2), 0))
+  let stress = larger(stress, across(v(xsw_{$case}.clamp2), v(xsw_{$case}.clamp2), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.smp_n), v(xsw_{$case}.smp_scaled), v(xsw_{$case}.local), v(xsw_{$case}.local)))
+  let stress = larger(stress, across(v(xsw_{$case}.smp_n), v(xsw_{$case}.smp_scaled), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.kick_stack), v(xsw_{$case}.smp_n), v(xsw_{$case}.local), v(xsw_{$case}.local)))
+  let stress = larger(stress, across(v(xsw_{$case}.kick_n), v(xsw_{$case}.hold_late), v(xsw_{$case}.kick_stack), v(xsw_{$case}.local)))
+  let stress = larger(stress, across(v(xsw_{$case}.kick_n), v(xsw_{$case}.smp_n), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.kick_n), v(xsw_{$case}.hold_late), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.kick), v(xsw_{$case}.kick_n), v(xsw_{$case}.local), v(xsw_{$case}.local)))
+  let stress = larger(stress, across(v(xsw_{$case}.kick), v(xsw_{$case}.kick_n), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.drop), v(xsw_{$case}.kick), v(xsw_{$case}.local), v(xsw_{$case}.local)))
+  let stress = larger(stress, across(v(xsw_{$case}.drop), v(xsw_{$case}.kick), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.kick_late_n), v(xsw_{$case}.kick), v(xsw_{$case}.local), v(xsw_{$case}.local)))
+  let stress = larger(stress, across(v(xsw_{$case}.kick_late_n), v(xsw_{$case}.kick), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.kick_late), v(xsw_{$case}.kick_late_n), v(xsw_{$case}.local), v(xsw_{$case}.local)))
+  let stress = larger(stress, across(v(xsw_{$case}.kick_late), v(xsw_{$case}.kick_late_n), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.hold_n), v(xsw_{$case}.smp_n), v(xsw_{$case}.local), v(xsw_{$case}.local)))
+  let stress = larger(stress, across(v(xsw_{$case}.hold_n), v(xsw_{$case}.kick_late), v(xsw_{$case}.local), v(xsw_{$case}.local)))
+  let stress = larger(stress, across(v(xsw_{$case}.hold_n), v(xsw_{$case}.kick_late), v(xsw_{$case}.hold_stack), 0))
+  let stress = larger(stress, across(v(xsw_{$case}.hold_stack), v(xsw_{$case}.smp_n), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.hold), v(xsw_{$case}.hold_n), v(xsw_{$case}.local), v(xsw_{$case}.local)))
   let stress = larger(stress, across(v(xsw_{$case}.hold), v(xsw_{$case}.hold_n), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.hold_late_n), v(xsw_{$case}.hold), v(vdd), v(vdd)))
-  let stress = larger(stress, across(v(xsw_{$case}.hold_late_n), v(xsw_{$case}.hold), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.hold_late), v(xsw_{$case}.hold_late_n), v(vdd), v(vdd)))
+  let stress = larger(stress, across(v(xsw_{$case}.hold_delay_n), v(xsw_{$case}.hold), v(xsw_{$case}.local), v(xsw_{$case}.local)))
+  let stress = larger(stress, across(v(xsw_{$case}.hold_delay_n), v(xsw_{$case}.hold), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.hold_delay), v(xsw_{$case}.hold_delay_n), v(xsw_{$case}.local), v(xsw_{$case}.local)))
+  let stress = larger(stress, across(v(xsw_{$case}.hold_delay), v(xsw_{$case}.hold_delay_n), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.hold_late_n), v(xsw_{$case}.hold_delay), v(xsw_{$case}.local), v(xsw_{$case}.local)))
+  let stress = larger(stress, across(v(xsw_{$case}.hold_late_n), v(xsw_{$case}.hold_delay), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.hold_late), v(xsw_{$case}.hold_late_n), v(xsw_{$case}.local), v(xsw_{$case}.local)))
   let stress = larger(stress, across(v(xsw_{$case}.hold_late), v(xsw_{$case}.hold_late_n), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.bottom), v(xsw_{$case}.hold_late_n), v(vdd), v(vdd)))
-  let stress = larger(stress, across(v(xsw_{$case}.bottom_pull), v(xsw_{$case}.track_late), v(vdd), v(vdd)))
-  let stress = larger(stress, across(v(xsw_{$case}.bottom), v(xsw_{$case}.smp_n), v(xsw_{$case}.bottom_pull), v(vdd)))
-  let stress = larger(stress, across(v(xsw_{$case}.bottom), v(xsw_{$case}.hold_late_n), v(xsw_{$case}.bottom_stack), 0))
-  let stress = larger(stress, across(v(xsw_{$case}.bottom_stack), v(xsw_{$case}.track_late), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.bottom_stack), v(xsw_{$case}.smp_n), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.cap_bottom), v(xsw_{$case}.bottom), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.cap_top), v(xsw_{$case}.boost), v(vdd), v(xsw_{$case}.cap_top)))
+  let stress = larger(stress, across(v(xsw_{$case}.cap_bottom), v(xsw_{$case}.kick_late), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.cap_top), v(xsw_{$case}.boost), v(xsw_{$case}.local), v(xsw_{$case}.cap_top)))
   let stress = larger(stress, across(v(xsw_{$case}.boost), v(xsw_{$case}.lift_gate), v(xsw_{$case}.cap_top), v(xsw_{$case}.cap_top)))
-  let stress = larger(stress, across(v(pin_{$case}), v(xsw_{$case}.boost), v(xsw_{$case}.cap_bottom), 0))
-  let stress = larger(stress, across(v(xsw_{$case}.lift_gate), v(xsw_{$case}.track), v(xsw_{$case}.cap_bottom), 0))
-  let stress = larger(stress, across(v(xsw_{$case}.lift_gate), v(xsw_{$case}.boost), v(xsw_{$case}.cap_bottom), 0))
-  let stress = larger(stress, across(v(xsw_{$case}.lift_gate), v(xsw_{$case}.hold_n), v(vdd), v(vdd)))
-  let stress = larger(stress, across(v(xsw_{$case}.boost), v(vdd), v(xsw_{$case}.tail), 0))
-  let stress = larger(stress, across(v(xsw_{$case}.tail), v(xsw_{$case}.hold), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.tail), v(xsw_{$case}.track_n), v(vdd), v(vdd)))
-  let stress = larger(stress, across(v(out_{$case}), v(xsw_{$case}.boost), v(pin_{$case}), 0))
+  let stress = larger(stress, across(v(xsw_{$case}.boost), v(xsw_{$case}.lift_gate), v(xsw_{$case}.cap_bottom), v(xsw_{$case}.cap_bottom)))
+  let stress = larger(stress, across(v(xsw_{$case}.lift_gate), v(xsw_{$case}.boost), v(xsw_{$case}.cap_top), v(xsw_{$case}.cap_top)))
+  let stress = larger(stress, across(v(xsw_{$case}.lift_gate), v(xsw_{$case}.boost), v(xsw_{$case}.cap_bottom), v(xsw_{$case}.cap_bottom)))
+  let stress = larger(stress, across(v(xsw_{$case}.lift_gate), v(xsw_{$case}.hold_late_n), v(xsw_{$case}.local), v(xsw_{$case}.cap_top)))
+  let stress = larger(stress, across(v(pin_{$case}), v(xsw_{$case}.boost), v(xsw_{$case}.cap_bottom), v(xsw_{$case}.cap_bottom)))
+  let stress = larger(stress, across(v(out_{$case}), v(xsw_{$case}.boost), v(pin_{$case}), v(xsw_{$case}.cap_bottom)))
+  let stress = larger(stress, across(v(xsw_{$case}.cap_bottom), v(xsw_{$case}.local), 0, 0))
 end
 echo "stress_max_v = $&stress"
 

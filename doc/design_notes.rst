@@ -139,7 +139,43 @@ its follower and its cascode into isolated p-wells cut the worst voltage
 between two terminals from 2.16 V to 1.32 to 1.44 V, but the well diode of the
 isolation stopped two of 45 trim runs and one of five sine runs with "timestep
 too small", and the unpowered operating point at ss_cold with it. The first
-switch is back until the overstress is solved without that diode.
+switch came back until the overstress was solved without that hazard.
+
+**The kit's well diode has no series resistance above 1.1 V.** The isolbox
+model is fitted for reverse bias only. Forward biased, a 9 by 7 um well passes
+about 150 uA at 1.1 V through 15 kohm and a 3.4 uA knee. Above that its area
+capacitance diodes, with 1e-25 A/um2 of saturation current and no series
+resistance, take over and grow tenfold every 60 mV, to 23 mA at 1.3 V and 1 A
+at 1.4 V. A forward-biased well therefore has no clamp that ngspice can follow.
+The stop itself was not reproduced, and that cut ran the zero deck at ss_cold
+to the end with uic. The switch now has a single isolated well, on the
+capacitor bottom, which the reset device or the follower always drives. Its
+deep n-well is on the local supply, which stays above the capacitor bottom
+through the ramp and the conversion.
+
+**Edge overshoot exceeded 1.32 V at ff_hot.** With a 1.32 V supply, a node that
+rings past either rail puts more than 1.32 V across some device. The first
+isolated cut reached 1.43 V at ff_hot from its logic alone, with the late track
+phase 0.1 V below ground. The switch now runs from a local supply fed through
+20 kohm and clamped near 1.2 V at ff_hot by three diode-connected NMOS, which
+barely conduct at tt and ss. smp reaches the first gate through a 30 and
+220 kohm divider, because a full 1.32 V gate over a drain that undershoots by
+3 mV already breaks the limit.
+
+**A cascode to ground could not discharge the boosted gate within 1.32 V.** A
+cascode with its gate on the supply conducts only once its tail is a threshold
+below the supply, while its drain is still at vin plus the boost, so it sees
+about vin plus a threshold, 1.4 V at vin = 1 V. The switch gate is now the
+output of a latch whose four devices sit between the plates of the bootstrap
+capacitor. A 35 fF kick capacitor on the latch input and a 20 fF drop capacitor
+on the gate flip it at each edge, and the capacitor bottom is pulled down only
+after the gate has fallen to it. The bottom comes down slowly, so that the park
+device can bring the latch input down with the top plate against the kick
+capacitor.
+
+**Long-channel delay inverters kicked their outputs 0.2 V past the rails.** The
+delay before the latch is parked now comes from short-channel inverters loaded
+with 30 fF MIM capacitors.
 
 **Top-plate wiring weighed the DAC groups unevenly.** With the first drawn
 halves the extracted ENOB at tt fell from 9.50 to 7.89 bits. The top-plate

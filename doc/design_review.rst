@@ -145,11 +145,17 @@ extracted. Open means that the covering run is part of later work.
      - The gate-discharge cascode of the input switch saw up to 1.59 V drain
        to source at each sampling edge.
      - high
-     - Isolated p-wells for the boosted devices and the cascode, a wider
-       cascode and a slower pull.
-     - stress_max_v of the bootstrap_switch deck, schematic: 1.32 to 1.44 V
-       with isolated wells, whose well diode then stopped converter runs, and
-       2.16 V at tt with the first switch, which stands. Listed as pending.
+     - The switch gate is a latch between the bootstrap capacitor plates,
+       flipped by capacitors, so no cascode ties it to ground. One isolated
+       p-well on the capacitor bottom, its deep n-well on a local supply
+       clamped near 1.2 V at ff_hot, and smp through a divider.
+     - stress_max_v of the bootstrap_switch deck, schematic, every terminal
+       and the well included: 1.271, 1.183, 1.159 and 1.272 V at tt, ss_cold,
+       ss_hot and ff_hot (2.16 V with the first switch). The zero deck at
+       ss_cold and ff_hot and the sine bench at tt (8.82 bits) and ss_cold
+       (9.02 bits) ran without an ngspice error. A first cut with isolated
+       wells on vdd reached 1.32 to 1.44 V, and its well diode stopped
+       converter runs.
    * - F4
      - The converter decks converged only through ngspice's transient
        fallback, which failed at one corner of the grid.

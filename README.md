@@ -24,6 +24,8 @@ The DAC halves are drawn (see below) and every converter bench simulates their e
 | VCM at the sampling instants, schematic DAC (mV from its mean) | 7.5 | | 5.3 | 12.5 | at most 10 | sine |
 | Offset-mode code against zero input, schematic (LSB) | 0.5 | | | | at most 1 | zero |
 | DAC settling 6 ns after the 16C step, two extracted halves (LSB) | 0.027 | 0.0095 | 0.019 | 0.018 | at most 0.25 | dac_settling |
+| Input switch, worst voltage between two terminals, schematic (V) | 1.271 | 1.183 | 1.159 | 1.272 | at most 1.32 | bootstrap_switch |
+| Input switch on-resistance, schematic (ohm) | 149 | 189 | 223 | 169 | at most 300 at ss_cold | bootstrap_switch |
 | Comparator noise, an estimate from .noise (uV rms) | 175 | 131 | 221 | 217 | at most 250 | comparator_noise |
 | Comparator decision at 0.1 LSB, schematic (ns) | 1.20 | 2.66 | 1.67 | 0.77 | at most 3 at ss_cold | comparator_decision |
 | Comparator trim step, schematic (LSB) | 0.58 | 0.31 | 0.55 | 0.85 | at most 1 | comparator_trim |
@@ -100,7 +102,7 @@ make check
 | comparator_trim | deck | trip_mv, trim_step_lsb, trim_range_lsb | all |
 | comparator_noise | deck | noise_uv_rms, an estimate from .noise | all |
 | comparator_memory | deck | memory_uv | all |
-| bootstrap_switch | deck | stress_max_v, ron_max_ohm, track_error_lsb, hold_droop_lsb, injection_mv, sine_fit_error_lsb, sample_gain, sample_delay_ps | outside CI |
+| bootstrap_switch | deck | stress_max_v, ron_max_ohm, track_error_lsb, hold_droop_lsb, injection_mv, sine_fit_error_lsb, sample_gain, sample_delay_ps | all |
 | vcm_kick | deck, both DAC halves returning to VCM at the end of a conversion | vcm_sample_error_mv, vcm_return_peak_mv, vcm_convert_error_mv, vcm_rest_drift_mv | outside CI |
 | sequencing | deck, both power-up orders | peak and settled currents from Vrefp and VDD | all |
 
@@ -118,6 +120,6 @@ Each figure is the CPU time of one run on one thread, from `signoff sim` and `ma
 | zero | about 180 s | 4 corners |
 | dac_settling, extracted | 49 to 64 s | 4 corners in each configuration |
 | vcm, sequencing | about 60 s | 4 corners |
-| bootstrap_switch | about 150 s | none |
+| bootstrap_switch | about 150 s | 4 corners |
 
 The sine bench misses the 6-minute budget of the plan, and stands in `signoff/pending` with the three settings that were tried.
