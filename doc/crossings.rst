@@ -180,9 +180,141 @@ stopped working or missed a budget at any crossing.
      - 48.8
      - 5.44
 
-Not run at the crossings: the bootstrap_switch deck, at about 2.5 CPU minutes
-a run, and the sine bench, at about 20 CPU minutes a run on the extracted DAC,
-did not fit this work. Both stand in the pending list. The LSB reset error
+The sine bench, at about 25 CPU minutes a run on the extracted DAC, was not
+run at the crossings, and stands in the pending list. The LSB reset error
 reaches 2.0 to 2.4 mV at ss and 1.08 V, where the reset switch has the least
 gate drive. It has no budget of its own, and its effect on the codes is
-covered only where the sine bench runs.
+covered only where the sine bench runs. The DAC settling column ran on the
+layout before the group weights were balanced.
+
+Input switch
+------------
+
+The bootstrap_switch deck ran at the same 22 crossings on the latched switch
+(``python3 -m sartools.crossings bootstrap_switch``). The switch tracks and
+holds at every crossing, with at most 223 ohm and 0.17 LSB of hold droop, but
+its worst voltage between two terminals exceeds 1.32 V at 1.32 V supply
+everywhere except on ff and fs at 105 C and on ff with wcs passives. The three
+diode-connected NMOS that clamp its local supply hold it near 1.2 V only where
+their thresholds are low, so at cold or slow 1.32 V crossings the local supply
+and the edges above it reach up to 1.42 V. This miss stands in the pending
+list with its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst voltage between two terminals (V, at most 1.32)
+     - On-resistance (ohm, at most 300)
+     - Hold droop (LSB)
+     - Power (uW)
+   * - tt_1v08_m40c
+     - 1.170
+     - 171
+     - 0.009
+     - 0.88
+   * - tt_1v08_105c
+     - 1.139
+     - 208
+     - 0.045
+     - 1.76
+   * - tt_1v32_m40c
+     - 1.405
+     - 116
+     - 0.007
+     - 1.65
+   * - tt_1v32_105c
+     - 1.334
+     - 160
+     - 0.043
+     - 5.33
+   * - ss_1v08_m40c
+     - 1.183
+     - 189
+     - 0.010
+     - 0.89
+   * - ss_1v08_105c
+     - 1.159
+     - 223
+     - 0.015
+     - 1.09
+   * - ss_1v32_m40c
+     - 1.417
+     - 120
+     - 0.006
+     - 1.36
+   * - ss_1v32_105c
+     - 1.387
+     - 159
+     - 0.012
+     - 2.69
+   * - ff_1v08_m40c
+     - 1.149
+     - 159
+     - 0.010
+     - 1.00
+   * - ff_1v08_105c
+     - 1.097
+     - 208
+     - 0.173
+     - 3.43
+   * - ff_1v32_m40c
+     - 1.378
+     - 118
+     - 0.009
+     - 3.08
+   * - ff_1v32_105c
+     - 1.272
+     - 169
+     - 0.171
+     - 9.59
+   * - sf_1v08_m40c
+     - 1.169
+     - 180
+     - 0.012
+     - 0.86
+   * - sf_1v08_105c
+     - 1.145
+     - 215
+     - 0.025
+     - 1.32
+   * - sf_1v32_m40c
+     - 1.415
+     - 118
+     - 0.008
+     - 1.41
+   * - sf_1v32_105c
+     - 1.362
+     - 160
+     - 0.021
+     - 3.83
+   * - fs_1v08_m40c
+     - 1.165
+     - 163
+     - 0.008
+     - 0.92
+   * - fs_1v08_105c
+     - 1.132
+     - 205
+     - 0.079
+     - 2.40
+   * - fs_1v32_m40c
+     - 1.391
+     - 116
+     - 0.007
+     - 2.14
+   * - fs_1v32_105c
+     - 1.310
+     - 163
+     - 0.078
+     - 7.08
+   * - ss_1v08_m40c_bcs
+     - 1.183
+     - 190
+     - 0.014
+     - 0.80
+   * - ff_1v32_105c_wcs
+     - 1.264
+     - 168
+     - 0.140
+     - 8.92

@@ -177,6 +177,23 @@ capacitor.
 delay before the latch is parked now comes from short-channel inverters loaded
 with 30 fF MIM capacitors.
 
+**The latched switch's clamp holds only at fast, hot corners.** The three
+diode-connected NMOS on its local supply start to conduct near 1.2 V at
+ff_hot, but at a cold or slow 1.32 V crossing their thresholds are higher,
+the local supply follows vdd, and edges above it put up to 1.42 V across a
+device (bootstrap_switch at the crossings). The four corners of the
+specification hold at 1.27 V. A clamp that tracks a reference instead of
+thresholds is still to be designed, and the miss stands in the pending list.
+
+**A mismatch sample stopped with timestep too small.** On the earlier input
+switch, the fourth tt mismatch sample of the sine bench stopped at 3.494 us,
+1 ns after a clock edge during the last decision of a conversion, with a time
+step of 1.25e-21 s and no node named. The comparator input then held 7 mV, so
+the comparator was not metastable. Raising the transient iteration limit to
+100 stopped at the same point. A largest step of 100 ps ran to the end, but
+at about 15% more CPU time, and the decks keep the 1 ns largest step because
+all 8 sine runs with the latched switch finished.
+
 **Top-plate wiring weighed the DAC groups unevenly.** With the first drawn
 halves the extracted ENOB at tt fell from 9.50 to 7.89 bits. The top-plate
 TopMetal1 straps crossed bottom-plate tracks of other groups, coupling 5.7, 4.4,

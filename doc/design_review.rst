@@ -192,9 +192,11 @@ extracted. Open means that the covering run is part of later work.
      - medium
      - The trim search runs on first decisions in short frames. Faster
        integration settings moved too many codes against the reference and
-       were not kept.
-     - CPU times in the README. The sine bench stays over budget and is
-       listed as pending.
+       were not kept. A clock with smooth edges kept every code but saved
+       only 8% of the iterations, because most of the time goes into the
+       transistor model.
+     - CPU times, time points and iterations in the README. The sine bench
+       stays over budget and is listed as pending.
    * - F9
      - The covered-by cells of R1 and R10 were garbled.
      - low

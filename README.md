@@ -13,15 +13,15 @@ clk, rst_n, tm[1:0], ctrim[4:0], btrim[2:0] -- sar_logic -- smp, lrst, shrt, ccl
 
 ## Results
 
-The DAC halves are drawn (see below) and every converter bench simulates their extraction. The block decks and the first converter figures come from `signoff sim signoff/arobridgesar.toml BENCH --corner CORNER` on this work's commits. Each figure says whether it is schematic or extracted. None comes from a model yet.
+The DAC halves are drawn (see below) and every converter bench simulates their extraction. The extracted converter figures come from the signoff run of a clean-clone CI run on commit a4ebc8d, and the block decks from `signoff sim signoff/arobridgesar.toml BENCH --corner CORNER` on this work's commits. Each figure says whether it is schematic or extracted. None comes from a model yet.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|
 | Sine-fit ENOB, schematic DAC (bits) | 9.50 | | 9.49 | 9.47 | at least 8.5 | sine, `make sim` |
-| Sine-fit ENOB, extracted DAC (bits) | 9.32 | | | | at least 8.5 | sine |
-| Sine-fit ENOB, extracted DAC, 4 mismatch seeds at tt (bits) | 8.58 to 8.86 | | | | at least 8.5 | sine |
-| Power, extracted DAC (uW) | 53.1 | | | | at most 200 at tt | sine |
-| VCM at the sampling instants, schematic DAC (mV from its mean) | 7.5 | | 5.3 | 12.5 | at most 10 | sine |
+| Sine-fit ENOB, extracted DAC (bits) | 9.42 | 9.38 | 9.35 | 9.26 | at least 8.5 | sine |
+| Sine-fit ENOB, extracted DAC, 4 mismatch seeds at tt (bits) | 9.38 to 9.90 | | | | at least 8.5 | sine |
+| Power, extracted DAC (uW) | 71.7 | 59.3 | 61.8 | 101.4 | at most 200 at tt | sine |
+| VCM at the sampling instants, extracted DAC (mV from its mean) | 3.66 | 10.66 | 5.68 | 5.16 | at most 10 | sine |
 | Offset-mode code against zero input, schematic (LSB) | 0.5 | | | | at most 1 | zero |
 | DAC settling 6 ns after the 16C step, two extracted halves (LSB) | 0.027 | 0.0095 | 0.019 | 0.018 | at most 0.25 | dac_settling |
 | Input switch, worst voltage between two terminals, schematic (V) | 1.271 | 1.183 | 1.159 | 1.272 | at most 1.32 | bootstrap_switch |
@@ -32,7 +32,9 @@ The DAC halves are drawn (see below) and every converter bench simulates their e
 | VCM buffer phase margin, worse DAC load, schematic buffer and DAC (deg) | 75.0 | 76.4 | 77.3 | 74.1 | at least 50 | vcm |
 | VCM buffer loop gain, schematic buffer and DAC (dB) | 51.1 | 51.1 | 49.3 | 48.5 | at least 46 | vcm |
 
-The extracted DAC loses about 0.2 bit against the schematic at tt, because the wiring of the top plate and the LSB node still couples slightly unevenly to the bottom plates of the groups. `make layout` prints each group's weight error, at most 0.074 LSB (the 4C group) against a budget of 0.25 LSB. A femtofarad from a bottom plate to the top plate is worth 16/24.6 LSB and one to the LSB node 1/24.6 LSB. The LSB dummy switches only in the bridge test, so it is judged against the share of the converting LSB groups. The four mismatch seeds were run on the earlier layout, which gave 8.82 bits at tt without mismatch.
+The extracted DAC loses about 0.2 bit against the schematic at tt, because the wiring of the top plate and the LSB node still couples slightly unevenly to the bottom plates of the groups. `make layout` prints each group's weight error, at most 0.074 LSB (the 4C group) against a budget of 0.25 LSB. A femtofarad from a bottom plate to the top plate is worth 16/24.6 LSB and one to the LSB node 1/24.6 LSB. The LSB dummy switches only in the bridge test, so it is judged against the share of the converting LSB groups.
+
+Two figures are still short and stand in `signoff/pending`. VCM sits 10.66 mV from its mean at the sampling instants at ss_cold, against 10 mV. The input switch holds 1.27 V between any two terminals at the four corners, but reaches 1.33 to 1.42 V at the 1.32 V crossings of `doc/crossings.rst`, because the clamp of its local supply holds only where thresholds are low.
 
 The trim search on 20 mismatch seeds, with the schematic DAC, gives an offset after trim of at most 0.97 mV at ss and at most 1.22 mV at ff, both at 1.2 V and 27 C, where the tester trims (`make trim-sweep`, against 1.95 mV). Seed 7 at tt trims from 1.53 mV to 0.28 mV with code 14.
 
