@@ -34,7 +34,7 @@ The DAC halves are drawn (see below) and every converter bench simulates their e
 
 The extracted DAC loses about 0.2 bit against the schematic at tt, because the wiring of the top plate and the LSB node still couples slightly unevenly to the bottom plates of the groups. `make layout` prints each group's weight error, at most 0.074 LSB (the 4C group) against a budget of 0.25 LSB. A femtofarad from a bottom plate to the top plate is worth 16/24.6 LSB and one to the LSB node 1/24.6 LSB. The LSB dummy switches only in the bridge test, so it is judged against the share of the converting LSB groups.
 
-Two figures are still short and stand in `signoff/pending`. VCM sits 10.66 mV from its mean at the sampling instants at ss_cold, against 10 mV. The input switch holds 1.27 V between any two terminals at the four corners, but reaches 1.33 to 1.42 V at the 1.32 V crossings of `doc/crossings.rst`, because the clamp of its local supply holds only where thresholds are low.
+Two figures are still short and stand in `signoff/pending`. VCM sits 10.66 mV from its mean at the sampling instants at ss_cold, against 10 mV. The input switch holds 1.27 V between any two terminals at the four corners, but reaches 1.33 to 1.42 V at the 1.32 V crossings of the crossing table, because the clamp of its local supply holds only where thresholds are low.
 
 The trim search on 20 mismatch seeds, with the schematic DAC, gives an offset after trim of at most 0.97 mV at ss and at most 1.22 mV at ff, both at 1.2 V and 27 C, where the tester trims (`make trim-sweep`, against 1.95 mV). Seed 7 at tt trims from 1.53 mV to 0.28 mV with code 14.
 
