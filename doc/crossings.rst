@@ -11,9 +11,10 @@ apart, the passive corner.
 
 The table comes from ``python3 -m sartools.crossings BENCH`` runs of this work
 on the schematic comparator and VCM buffer and on the extracted DAC halves
-(dac_settling ran with the drawn block's configuration). Every run started
-from its supply ramp without ngspice's transient fallback, and no block
-stopped working or missed a budget at any crossing.
+(dac_settling ran with the drawn block's configuration). The VCM columns come
+from a run on the buffer with the kick-sinking output device. Every run started
+from its supply ramp without ngspice's transient fallback, and no block of this
+table stopped working or missed a budget at any crossing.
 
 .. list-table::
    :header-rows: 1
@@ -29,156 +30,156 @@ stopped working or missed a budget at any crossing.
      - 1.56
      - 0.022
      - 0.07
-     - 74.9
-     - 51.9
-     - 4.45
+     - 75.0
+     - 51.2
+     - 3.74
    * - tt_1v08_105c
      - 1.16
      - 0.032
      - 0.32
-     - 76.6
-     - 49.6
-     - 5.71
+     - 76.2
+     - 48.8
+     - 4.47
    * - tt_1v32_m40c
      - 1.37
      - 0.020
      - 0.01
-     - 73.8
-     - 53.1
-     - 3.91
+     - 73.9
+     - 52.5
+     - 3.28
    * - tt_1v32_105c
      - 1.00
      - 0.027
      - 0.01
-     - 75.6
-     - 50.6
-     - 5.01
+     - 75.3
+     - 49.9
+     - 3.92
    * - ss_1v08_m40c
      - 2.66
      - 0.006
      - 2.01
      - 76.4
-     - 51.6
-     - 5.17
+     - 51.1
+     - 4.44
    * - ss_1v08_105c
      - 1.67
      - 0.016
      - 2.43
-     - 77.8
-     - 49.9
-     - 6.55
+     - 77.3
+     - 49.3
+     - 5.37
    * - ss_1v32_m40c
      - 2.40
      - 0.019
      - 0.01
      - 75.3
-     - 52.9
-     - 4.52
+     - 52.4
+     - 3.87
    * - ss_1v32_105c
      - 1.39
      - 0.032
      - 0.02
-     - 76.8
-     - 51.0
-     - 5.70
+     - 76.4
+     - 50.5
+     - 4.68
    * - ff_1v08_m40c
      - 1.04
      - 0.023
      - 0.02
-     - 73.1
-     - 52.1
-     - 3.75
+     - 73.3
+     - 51.4
+     - 3.01
    * - ff_1v08_105c
      - 0.86
      - 0.028
      - 0.04
-     - 75.2
-     - 48.2
-     - 4.93
+     - 75.0
+     - 47.7
+     - 3.55
    * - ff_1v32_m40c
      - 0.91
      - 0.021
      - 0.02
-     - 72.0
-     - 53.2
-     - 3.31
+     - 72.2
+     - 52.6
+     - 2.65
    * - ff_1v32_105c
      - 0.77
      - 0.018
      - 0.02
-     - 74.2
-     - 48.8
-     - 4.37
+     - 74.1
+     - 48.5
+     - 3.14
    * - sf_1v08_m40c
      - 1.89
      - 0.017
      - 0.12
      - 74.8
-     - 51.9
-     - 4.38
+     - 51.3
+     - 3.70
    * - sf_1v08_105c
      - 1.26
      - 0.028
      - 0.70
-     - 76.5
-     - 50.0
-     - 5.63
+     - 76.0
+     - 49.3
+     - 4.47
    * - sf_1v32_m40c
      - 1.72
      - 0.019
      - 0.02
-     - 73.7
-     - 53.1
-     - 3.87
+     - 73.8
+     - 52.6
+     - 3.27
    * - sf_1v32_105c
      - 1.11
      - 0.029
      - 0.02
-     - 75.5
-     - 51.0
-     - 4.97
+     - 75.1
+     - 50.4
+     - 3.95
    * - fs_1v08_m40c
      - 1.35
      - 0.024
      - 0.03
-     - 75.0
-     - 51.8
-     - 4.51
+     - 75.1
+     - 51.2
+     - 3.78
    * - fs_1v08_105c
      - 1.10
      - 0.033
      - 0.16
-     - 76.7
-     - 49.0
-     - 5.80
+     - 76.4
+     - 48.3
+     - 4.48
    * - fs_1v32_m40c
      - 1.14
      - 0.021
      - 0.01
-     - 73.9
-     - 53.0
-     - 3.93
+     - 74.0
+     - 52.5
+     - 3.28
    * - fs_1v32_105c
      - 0.92
      - 0.024
      - 0.01
-     - 75.7
-     - 49.9
-     - 5.05
+     - 75.4
+     - 49.3
+     - 3.89
    * - ss_1v08_m40c_bcs
      - 2.66
      - 0.014
      - 0.66
      - 73.9
-     - 51.6
-     - 4.12
+     - 51.1
+     - 3.36
    * - ff_1v32_105c_wcs
      - 0.77
      - 0.017
      - 0.01
      - 76.5
-     - 48.8
-     - 5.44
+     - 48.5
+     - 4.29
 
 The sine bench, at about 25 CPU minutes a run on the extracted DAC, was not
 run at the crossings, and stands in the pending list. The LSB reset error
