@@ -128,10 +128,12 @@ extracted. Open means that the covering run is part of later work.
        cross-coupled NOR pair, and the reference stack shares the VCM gate,
        whose thresholds do not overlap.
      - vcm_sample_error_mv of the sine bench at every corner (own row,
-       at most 10 mV): 7.5, 5.3 and 12.5 mV at tt, ss_hot and ff_hot on the
-       schematic DAC, 9.5 mV at tt extracted. The switches no longer overlap,
-       but the turn-on charge of the VCM branches still kicks VCM when every
-       plate returns to it, so the row stands in the pending list.
+       at most 10 mV). The switches no longer overlap, but the VCM branches
+       still kick VCM when every plate returns to it, 14.0 mV at ff_hot with
+       the class A buffer. A buffer output device that sinks the kick gives
+       3.66, 10.66, 5.68 and 5.16 mV at tt, ss_cold, ss_hot and ff_hot on
+       the extracted DAC (clean-clone CI run), so the row stands in the
+       pending list for ss_cold.
    * - F2
      - Comparator noise of 279 to 358 uV at tt, ss_hot and ff_hot against
        250 uV.
@@ -155,7 +157,8 @@ extracted. Open means that the covering run is part of later work.
        ss_cold and ff_hot and the sine bench at tt (8.82 bits) and ss_cold
        (9.02 bits) ran without an ngspice error. A first cut with isolated
        wells on vdd reached 1.32 to 1.44 V, and its well diode stopped
-       converter runs.
+       converter runs. At the 1.32 V crossings the latched switch still
+       reaches 1.33 to 1.42 V, which stands in the pending list.
    * - F4
      - The converter decks converged only through ngspice's transient
        fallback, which failed at one corner of the grid.

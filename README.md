@@ -22,7 +22,8 @@ The DAC halves are drawn (see below) and every converter bench simulates their e
 | Sine-fit ENOB, extracted DAC, 4 mismatch seeds at tt (bits) | 9.38 to 9.90 | | | | at least 8.5 | sine |
 | Power, extracted DAC (uW) | 71.7 | 59.3 | 61.8 | 101.4 | at most 200 at tt | sine |
 | VCM at the sampling instants, extracted DAC (mV from its mean) | 3.66 | 10.66 | 5.68 | 5.16 | at most 10 | sine |
-| Offset-mode code against zero input, schematic (LSB) | 0.5 | | | | at most 1 | zero |
+| Offset-mode code against zero input, extracted DAC (LSB) | 0 | 1.0 | 0.5 | 0 | at most 1 | zero |
+| Comparator offset after trim, 20 seeds, extracted DAC (mV) | 1.09 at most, from -6.84 to 7.28 before | | | | at most 1.95 at tt | trim |
 | DAC settling 6 ns after the 16C step, two extracted halves (LSB) | 0.027 | 0.0095 | 0.019 | 0.018 | at most 0.25 | dac_settling |
 | Input switch, worst voltage between two terminals, schematic (V) | 1.271 | 1.183 | 1.159 | 1.272 | at most 1.32 | bootstrap_switch |
 | Input switch on-resistance, schematic (ohm) | 149 | 189 | 223 | 169 | at most 300 at ss_cold | bootstrap_switch |
