@@ -118,8 +118,8 @@ Each figure is the CPU time of one run on one thread, from `signoff sim` and `ma
 | Bench | CPU time a run | Runs in CI |
 |---|---|---|
 | sine, schematic DAC | 890 to 995 s | |
-| sine, extracted DAC | 1260 to 1660 s | 4 corners and 4 seeds |
-| trim | 165 to 255 s | 20 seeds at tt |
+| sine, extracted DAC | 1260 to 1660 s (1393 to 1516 s in the clean-clone CI run) | 4 corners and 4 seeds |
+| trim | 165 to 400 s | 20 seeds at tt |
 | zero | about 180 s | 4 corners |
 | dac_settling, extracted | 49 to 64 s | 4 corners in each configuration |
 | vcm, sequencing | about 60 s | 4 corners |
