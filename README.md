@@ -13,11 +13,11 @@ clk, rst_n, tm[1:0], ctrim[4:0], btrim[2:0] -- sar_logic -- smp, lrst, shrt, ccl
 
 ## Results
 
-The DAC halves are drawn (see below) and every converter bench simulates their extraction. The extracted converter figures come from the signoff run of a clean-clone CI run on commit a4ebc8d, and the block decks from `signoff sim signoff/arobridgesar.toml BENCH --corner CORNER` on this work's commits. Each figure says whether it is schematic or extracted. None comes from a model yet.
+The DAC halves are drawn (see below) and every converter bench simulates their extraction. The extracted converter figures come from the signoff run of a clean-clone CI run on commit a4ebc8d, and the block decks from `signoff sim signoff/arobridgesar.toml BENCH --corner CORNER` on this work's commits. The settling row comes from `signoff sim signoff/dac_half.toml dac_settling` on the balanced layout, the input switch rows from `signoff sim` of its deck on the latched switch, and the VCM buffer rows from `signoff sim` of the vcm deck on the kick-sinking buffer. The schematic ENOB row was run before those two blocks changed and has not been repeated. Each figure says whether it is schematic or extracted. None comes from a model yet.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|
-| Sine-fit ENOB, schematic DAC (bits) | 9.50 | | 9.49 | 9.47 | at least 8.5 | sine, `make sim` |
+| Sine-fit ENOB, schematic DAC, earlier input switch and VCM buffer (bits) | 9.50 | | 9.49 | 9.47 | at least 8.5 | sine, `make sim` |
 | Sine-fit ENOB, extracted DAC (bits) | 9.42 | 9.38 | 9.35 | 9.26 | at least 8.5 | sine |
 | Sine-fit ENOB, extracted DAC, 4 mismatch seeds at tt (bits) | 9.38 to 9.90 | | | | at least 8.5 | sine |
 | Power, extracted DAC (uW) | 71.7 | 59.3 | 61.8 | 101.4 | at most 200 at tt | sine |
