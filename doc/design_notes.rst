@@ -82,6 +82,10 @@ instants at ff_hot (sine at ff_hot, extracted DAC). The output now sinks
 through 150 fF, sinks the kick while it lasts. The same bench on the same layout with that buffer
 gives 5.1 mV at ff_hot, and the vcm deck gives a phase margin of 74.1 to 77.3
 degrees and a loop gain of at least 48.5 dB over the four corners.
+At ss_cold, however, the sine bench gives 10.66 mV with this buffer against
+6.1 mV with the class A one (clean-clone CI run and a run of the earlier
+commit), so the fix moved the miss to the slow, cold corner. Its cause there
+has not been found, and the row stands in the pending list.
 
 **Vrefp drove 56 mA into an unpowered supply.** The reference PMOS had their
 n-wells on vdd, so with vrefp up first their junctions conducted. The
