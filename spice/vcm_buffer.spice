@@ -3,9 +3,12 @@
 .subckt vcm_amp inp inm ibias out vdd vss
 
 * mirror the bias current
-xbias ibias ibias vss vss sg13_lv_nmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; takes the 2 uA bias, L=8u for low sink gds
-xtail tail ibias vss vss sg13_lv_nmos w=96u l=8u ng=12 as=20.16p ad=18.24p ps=117u pd=100.6u ; 12x, 60 mV over Vdsat at ss_cold
-xsink out ibias vss vss sg13_lv_nmos w=16u l=8u ng=2 as=5.76p ad=3.04p ps=33.44u pd=16.76u ; 2x, 4.3 uA, sets 48 dB of loop gain at ff_hot
+* The 2 uA bias charges the gates of all three devices. With L=8u they held
+* 6.7 pF, and VCM still lagged its tap 450 ns after a 100 ns supply ramp at
+* ss_cold. L=4u quarters that.
+xbias ibias ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; takes the 2 uA bias, L=4u keeps the bias node near 1.7 pF
+xtail tail ibias vss vss sg13_lv_nmos w=48u l=4u ng=12 as=10.08p ad=9.12p ps=61.04u pd=52.56u ; 12x, 60 mV over Vdsat at ss_cold
+xsink out ibias vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.88p ad=1.52p ps=17.44u pd=8.76u ; 2x, 4.3 uA, its gds sets the loop gain
 
 * compare inp with the output
 * The pair is kept narrow, because a wider pair couples more of the tail swing
