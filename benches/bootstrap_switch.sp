@@ -1,13 +1,28 @@
 Bootstrap switch sampling bench
 
 * ramp the supplies from 0 V
-* The tone switches have a supply of their own, so that its current gives their power.
+* The tone switches and their switch supplies have a supply of their own, so that
+* its current gives their power.
 vsupply vdd_source 0 pwl(0 0 10n {vdd})
 rsupply vdd_source vdd 10
 csupply vdd 0 100p
 vsupply_sine vdd_sine_source 0 pwl(0 0 10n {vdd})
 rsupply_sine vdd_sine_source vdd_sine 10
 csupply_sine vdd_sine 0 100p
+
+* feed every two switches from a switch supply, as in the converter
+* The reference ramps with the supplies.
+vreference vrefp_source 0 pwl(0 0 10n {vrefp})
+rreference vrefp_source vrefp 10
+creference vrefp 0 100p
+xsupply_a vrefp vdd vsw_a 0 switch_supply
+xsupply_b vrefp vdd vsw_b 0 switch_supply
+xsupply_c vrefp vdd vsw_c 0 switch_supply
+xsupply_d vrefp vdd vsw_d 0 switch_supply
+xsupply_e vrefp vdd_sine vsw_e 0 switch_supply
+xsupply_f vrefp vdd_sine vsw_f 0 switch_supply
+xsupply_g vrefp vdd_sine vsw_g 0 switch_supply
+xsupply_h vrefp vdd_sine vsw_h 0 switch_supply
 
 * clock the switches every 200 ns
 * smp is high for 1.5 clock cycles and falls at 43.1 ns plus a multiple of 200 ns.
@@ -24,14 +39,14 @@ rsource_low source_low pin_low 50
 xcpin_low pin_low 0 cap_cmim w=57.74u l=57.74u
 xcdac_low out_low 0 cap_cmim w=23.09u l=23.09u
 ccomparator_low out_low 0 30f
-xsw_low pin_low out_low smp vdd 0 bootstrap_switch
+xsw_low pin_low out_low smp vsw_a 0 bootstrap_switch
 
 vsource_high source_high 0 pwl(0 0 120n 0 121n 0.9 247n 0.9 248n 0.1)
 rsource_high source_high pin_high 50
 xcpin_high pin_high 0 cap_cmim w=57.74u l=57.74u
 xcdac_high out_high 0 cap_cmim w=23.09u l=23.09u
 ccomparator_high out_high 0 30f
-xsw_high pin_high out_high smp vdd 0 bootstrap_switch
+xsw_high pin_high out_high smp vsw_a 0 bootstrap_switch
 
 * track mid range from both ends
 vsource_mid_up source_mid_up 0 pwl(0 0 120n 0 121n 0.5)
@@ -39,14 +54,14 @@ rsource_mid_up source_mid_up pin_mid_up 50
 xcpin_mid_up pin_mid_up 0 cap_cmim w=57.74u l=57.74u
 xcdac_mid_up out_mid_up 0 cap_cmim w=23.09u l=23.09u
 ccomparator_mid_up out_mid_up 0 30f
-xsw_mid_up pin_mid_up out_mid_up smp vdd 0 bootstrap_switch
+xsw_mid_up pin_mid_up out_mid_up smp vsw_b 0 bootstrap_switch
 
 vsource_mid_down source_mid_down 0 pwl(0 0 10n 1.0 120n 1.0 121n 0.5)
 rsource_mid_down source_mid_down pin_mid_down 50
 xcpin_mid_down pin_mid_down 0 cap_cmim w=57.74u l=57.74u
 xcdac_mid_down out_mid_down 0 cap_cmim w=23.09u l=23.09u
 ccomparator_mid_down out_mid_down 0 30f
-xsw_mid_down pin_mid_down out_mid_down smp vdd 0 bootstrap_switch
+xsw_mid_down pin_mid_down out_mid_down smp vsw_b 0 bootstrap_switch
 
 * pull a test current through the closed switch in frame 1
 vsource_r1 source_r1 0 pwl(0 0 10n 0.1)
@@ -54,21 +69,21 @@ rsource_r1 source_r1 pin_r1 50
 xcpin_r1 pin_r1 0 cap_cmim w=57.74u l=57.74u
 xcdac_r1 out_r1 0 cap_cmim w=23.09u l=23.09u
 iload_r1 out_r1 0 pwl(0 0 224n 0 225n 20u 242n 20u 242.5n 0)
-xsw_r1 pin_r1 out_r1 smp vdd 0 bootstrap_switch
+xsw_r1 pin_r1 out_r1 smp vsw_c 0 bootstrap_switch
 
 vsource_r5 source_r5 0 pwl(0 0 10n 0.5)
 rsource_r5 source_r5 pin_r5 50
 xcpin_r5 pin_r5 0 cap_cmim w=57.74u l=57.74u
 xcdac_r5 out_r5 0 cap_cmim w=23.09u l=23.09u
 iload_r5 out_r5 0 pwl(0 0 224n 0 225n 20u 242n 20u 242.5n 0)
-xsw_r5 pin_r5 out_r5 smp vdd 0 bootstrap_switch
+xsw_r5 pin_r5 out_r5 smp vsw_c 0 bootstrap_switch
 
 vsource_r9 source_r9 0 pwl(0 0 10n 0.9)
 rsource_r9 source_r9 pin_r9 50
 xcpin_r9 pin_r9 0 cap_cmim w=57.74u l=57.74u
 xcdac_r9 out_r9 0 cap_cmim w=23.09u l=23.09u
 iload_r9 out_r9 0 pwl(0 0 224n 0 225n 20u 242n 20u 242.5n 0)
-xsw_r9 pin_r9 out_r9 smp vdd 0 bootstrap_switch
+xsw_r9 pin_r9 out_r9 smp vsw_d 0 bootstrap_switch
 
 * sample the converter's test tone in frames 1 to 4 on eight switches
 * Switch j takes conversions 4j to 4j + 3 of a 32-conversion record, so its
@@ -80,7 +95,7 @@ rsource_tone0 source_tone0 pin_tone0 50
 xcpin_tone0 pin_tone0 0 cap_cmim w=57.74u l=57.74u
 xcdac_tone0 out_tone0 0 cap_cmim w=23.09u l=23.09u
 ccomparator_tone0 out_tone0 0 30f
-xsw_tone0 pin_tone0 out_tone0 smp vdd_sine 0 bootstrap_switch
+xsw_tone0 pin_tone0 out_tone0 smp vsw_e 0 bootstrap_switch
 
 vtone_1 source_tone1 start_tone1 sin(0.5 0.4 2.34375meg 0 0 137.812)
 vstart_1 start_tone1 0 pwl(0 -0.768624 10n 0)
@@ -88,7 +103,7 @@ rsource_tone1 source_tone1 pin_tone1 50
 xcpin_tone1 pin_tone1 0 cap_cmim w=57.74u l=57.74u
 xcdac_tone1 out_tone1 0 cap_cmim w=23.09u l=23.09u
 ccomparator_tone1 out_tone1 0 30f
-xsw_tone1 pin_tone1 out_tone1 smp vdd_sine 0 bootstrap_switch
+xsw_tone1 pin_tone1 out_tone1 smp vsw_e 0 bootstrap_switch
 
 vtone_2 source_tone2 start_tone2 sin(0.5 0.4 2.34375meg 0 0 92.8125)
 vstart_2 start_tone2 0 pwl(0 -0.899518 10n 0)
@@ -96,7 +111,7 @@ rsource_tone2 source_tone2 pin_tone2 50
 xcpin_tone2 pin_tone2 0 cap_cmim w=57.74u l=57.74u
 xcdac_tone2 out_tone2 0 cap_cmim w=23.09u l=23.09u
 ccomparator_tone2 out_tone2 0 30f
-xsw_tone2 pin_tone2 out_tone2 smp vdd_sine 0 bootstrap_switch
+xsw_tone2 pin_tone2 out_tone2 smp vsw_f 0 bootstrap_switch
 
 vtone_3 source_tone3 start_tone3 sin(0.5 0.4 2.34375meg 0 0 47.8125)
 vstart_3 start_tone3 0 pwl(0 -0.796380 10n 0)
@@ -104,7 +119,7 @@ rsource_tone3 source_tone3 pin_tone3 50
 xcpin_tone3 pin_tone3 0 cap_cmim w=57.74u l=57.74u
 xcdac_tone3 out_tone3 0 cap_cmim w=23.09u l=23.09u
 ccomparator_tone3 out_tone3 0 30f
-xsw_tone3 pin_tone3 out_tone3 smp vdd_sine 0 bootstrap_switch
+xsw_tone3 pin_tone3 out_tone3 smp vsw_f 0 bootstrap_switch
 
 vtone_4 source_tone4 start_tone4 sin(0.5 0.4 2.34375meg 0 0 2.8125)
 vstart_4 start_tone4 0 pwl(0 -0.519627 10n 0)
@@ -112,7 +127,7 @@ rsource_tone4 source_tone4 pin_tone4 50
 xcpin_tone4 pin_tone4 0 cap_cmim w=57.74u l=57.74u
 xcdac_tone4 out_tone4 0 cap_cmim w=23.09u l=23.09u
 ccomparator_tone4 out_tone4 0 30f
-xsw_tone4 pin_tone4 out_tone4 smp vdd_sine 0 bootstrap_switch
+xsw_tone4 pin_tone4 out_tone4 smp vsw_g 0 bootstrap_switch
 
 vtone_5 source_tone5 start_tone5 sin(0.5 0.4 2.34375meg 0 0 317.812)
 vstart_5 start_tone5 0 pwl(0 -0.231376 10n 0)
@@ -120,7 +135,7 @@ rsource_tone5 source_tone5 pin_tone5 50
 xcpin_tone5 pin_tone5 0 cap_cmim w=57.74u l=57.74u
 xcdac_tone5 out_tone5 0 cap_cmim w=23.09u l=23.09u
 ccomparator_tone5 out_tone5 0 30f
-xsw_tone5 pin_tone5 out_tone5 smp vdd_sine 0 bootstrap_switch
+xsw_tone5 pin_tone5 out_tone5 smp vsw_g 0 bootstrap_switch
 
 vtone_6 source_tone6 start_tone6 sin(0.5 0.4 2.34375meg 0 0 272.812)
 vstart_6 start_tone6 0 pwl(0 -0.100482 10n 0)
@@ -128,7 +143,7 @@ rsource_tone6 source_tone6 pin_tone6 50
 xcpin_tone6 pin_tone6 0 cap_cmim w=57.74u l=57.74u
 xcdac_tone6 out_tone6 0 cap_cmim w=23.09u l=23.09u
 ccomparator_tone6 out_tone6 0 30f
-xsw_tone6 pin_tone6 out_tone6 smp vdd_sine 0 bootstrap_switch
+xsw_tone6 pin_tone6 out_tone6 smp vsw_h 0 bootstrap_switch
 
 vtone_7 source_tone7 start_tone7 sin(0.5 0.4 2.34375meg 0 0 227.812)
 vstart_7 start_tone7 0 pwl(0 -0.203620 10n 0)
@@ -136,20 +151,20 @@ rsource_tone7 source_tone7 pin_tone7 50
 xcpin_tone7 pin_tone7 0 cap_cmim w=57.74u l=57.74u
 xcdac_tone7 out_tone7 0 cap_cmim w=23.09u l=23.09u
 ccomparator_tone7 out_tone7 0 30f
-xsw_tone7 pin_tone7 out_tone7 smp vdd_sine 0 bootstrap_switch
+xsw_tone7 pin_tone7 out_tone7 smp vsw_h 0 bootstrap_switch
 
 .options method=gear reltol=1e-4
 
 .control
-save v(vdd) v(smp) v(vdd_sine) i(vsupply_sine)
+save v(vdd) v(smp) v(vdd_sine) i(vsupply_sine) v(vsw_a)
 save v(source_low) v(source_high) v(out_low) v(out_high) v(out_mid_up) v(out_mid_down)
 save v(pin_r1) v(out_r1) v(pin_r5) v(out_r5) v(pin_r9) v(out_r9)
 save v(out_tone0) v(out_tone1) v(out_tone2) v(out_tone3) v(out_tone4) v(out_tone5) v(out_tone6) v(out_tone7)
 foreach case low high
   save v(pin_{$case})
-  save v(xsw_{$case}.boost) v(xsw_{$case}.cap_bottom) v(xsw_{$case}.cap_top) v(xsw_{$case}.clamp1) v(xsw_{$case}.clamp2) v(xsw_{$case}.drop) v(xsw_{$case}.hold) v(xsw_{$case}.hold_delay)
+  save v(xsw_{$case}.boost) v(xsw_{$case}.cap_bottom) v(xsw_{$case}.cap_top) v(xsw_{$case}.drop) v(xsw_{$case}.hold) v(xsw_{$case}.hold_delay)
   save v(xsw_{$case}.hold_delay_n) v(xsw_{$case}.hold_late) v(xsw_{$case}.hold_late_n) v(xsw_{$case}.hold_n) v(xsw_{$case}.hold_stack) v(xsw_{$case}.kick) v(xsw_{$case}.kick_late) v(xsw_{$case}.kick_late_n)
-  save v(xsw_{$case}.kick_n) v(xsw_{$case}.kick_stack) v(xsw_{$case}.lift_gate) v(xsw_{$case}.local) v(xsw_{$case}.smp_n) v(xsw_{$case}.smp_scaled)
+  save v(xsw_{$case}.kick_n) v(xsw_{$case}.kick_stack) v(xsw_{$case}.lift_gate) v(xsw_{$case}.smp_n) v(xsw_{$case}.smp_scaled)
 end
 tran 50p 851n
 
@@ -160,47 +175,44 @@ define larger(x, y) ((x) + (y) + abs((x) - (y)))/2
 define across(d, g, s, b) larger(larger(larger(vecmax(abs(d - g)), vecmax(abs(d - s))), larger(vecmax(abs(d - b)), vecmax(abs(g - s)))), larger(vecmax(abs(g - b)), vecmax(abs(s - b))))
 let stress = 0
 foreach case low high
-  let stress = larger(stress, across(v(xsw_{$case}.local), v(xsw_{$case}.local), v(xsw_{$case}.clamp1), 0))
-  let stress = larger(stress, across(v(xsw_{$case}.clamp1), v(xsw_{$case}.clamp1), v(xsw_{$case}.clamp2), 0))
-  let stress = larger(stress, across(v(xsw_{$case}.clamp2), v(xsw_{$case}.clamp2), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.smp_n), v(xsw_{$case}.smp_scaled), v(xsw_{$case}.local), v(xsw_{$case}.local)))
+  let stress = larger(stress, across(v(xsw_{$case}.smp_n), v(xsw_{$case}.smp_scaled), v(vsw_a), v(vsw_a)))
   let stress = larger(stress, across(v(xsw_{$case}.smp_n), v(xsw_{$case}.smp_scaled), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.kick_stack), v(xsw_{$case}.smp_n), v(xsw_{$case}.local), v(xsw_{$case}.local)))
-  let stress = larger(stress, across(v(xsw_{$case}.kick_n), v(xsw_{$case}.hold_late), v(xsw_{$case}.kick_stack), v(xsw_{$case}.local)))
+  let stress = larger(stress, across(v(xsw_{$case}.kick_stack), v(xsw_{$case}.smp_n), v(vsw_a), v(vsw_a)))
+  let stress = larger(stress, across(v(xsw_{$case}.kick_n), v(xsw_{$case}.hold_late), v(xsw_{$case}.kick_stack), v(vsw_a)))
   let stress = larger(stress, across(v(xsw_{$case}.kick_n), v(xsw_{$case}.smp_n), 0, 0))
   let stress = larger(stress, across(v(xsw_{$case}.kick_n), v(xsw_{$case}.hold_late), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.kick), v(xsw_{$case}.kick_n), v(xsw_{$case}.local), v(xsw_{$case}.local)))
+  let stress = larger(stress, across(v(xsw_{$case}.kick), v(xsw_{$case}.kick_n), v(vsw_a), v(vsw_a)))
   let stress = larger(stress, across(v(xsw_{$case}.kick), v(xsw_{$case}.kick_n), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.drop), v(xsw_{$case}.kick), v(xsw_{$case}.local), v(xsw_{$case}.local)))
+  let stress = larger(stress, across(v(xsw_{$case}.drop), v(xsw_{$case}.kick), v(vsw_a), v(vsw_a)))
   let stress = larger(stress, across(v(xsw_{$case}.drop), v(xsw_{$case}.kick), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.kick_late_n), v(xsw_{$case}.kick), v(xsw_{$case}.local), v(xsw_{$case}.local)))
+  let stress = larger(stress, across(v(xsw_{$case}.kick_late_n), v(xsw_{$case}.kick), v(vsw_a), v(vsw_a)))
   let stress = larger(stress, across(v(xsw_{$case}.kick_late_n), v(xsw_{$case}.kick), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.kick_late), v(xsw_{$case}.kick_late_n), v(xsw_{$case}.local), v(xsw_{$case}.local)))
+  let stress = larger(stress, across(v(xsw_{$case}.kick_late), v(xsw_{$case}.kick_late_n), v(vsw_a), v(vsw_a)))
   let stress = larger(stress, across(v(xsw_{$case}.kick_late), v(xsw_{$case}.kick_late_n), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.hold_n), v(xsw_{$case}.smp_n), v(xsw_{$case}.local), v(xsw_{$case}.local)))
-  let stress = larger(stress, across(v(xsw_{$case}.hold_n), v(xsw_{$case}.kick_late), v(xsw_{$case}.local), v(xsw_{$case}.local)))
+  let stress = larger(stress, across(v(xsw_{$case}.hold_n), v(xsw_{$case}.smp_n), v(vsw_a), v(vsw_a)))
+  let stress = larger(stress, across(v(xsw_{$case}.hold_n), v(xsw_{$case}.kick_late), v(vsw_a), v(vsw_a)))
   let stress = larger(stress, across(v(xsw_{$case}.hold_n), v(xsw_{$case}.kick_late), v(xsw_{$case}.hold_stack), 0))
   let stress = larger(stress, across(v(xsw_{$case}.hold_stack), v(xsw_{$case}.smp_n), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.hold), v(xsw_{$case}.hold_n), v(xsw_{$case}.local), v(xsw_{$case}.local)))
+  let stress = larger(stress, across(v(xsw_{$case}.hold), v(xsw_{$case}.hold_n), v(vsw_a), v(vsw_a)))
   let stress = larger(stress, across(v(xsw_{$case}.hold), v(xsw_{$case}.hold_n), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.hold_delay_n), v(xsw_{$case}.hold), v(xsw_{$case}.local), v(xsw_{$case}.local)))
+  let stress = larger(stress, across(v(xsw_{$case}.hold_delay_n), v(xsw_{$case}.hold), v(vsw_a), v(vsw_a)))
   let stress = larger(stress, across(v(xsw_{$case}.hold_delay_n), v(xsw_{$case}.hold), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.hold_delay), v(xsw_{$case}.hold_delay_n), v(xsw_{$case}.local), v(xsw_{$case}.local)))
+  let stress = larger(stress, across(v(xsw_{$case}.hold_delay), v(xsw_{$case}.hold_delay_n), v(vsw_a), v(vsw_a)))
   let stress = larger(stress, across(v(xsw_{$case}.hold_delay), v(xsw_{$case}.hold_delay_n), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.hold_late_n), v(xsw_{$case}.hold_delay), v(xsw_{$case}.local), v(xsw_{$case}.local)))
+  let stress = larger(stress, across(v(xsw_{$case}.hold_late_n), v(xsw_{$case}.hold_delay), v(vsw_a), v(vsw_a)))
   let stress = larger(stress, across(v(xsw_{$case}.hold_late_n), v(xsw_{$case}.hold_delay), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.hold_late), v(xsw_{$case}.hold_late_n), v(xsw_{$case}.local), v(xsw_{$case}.local)))
+  let stress = larger(stress, across(v(xsw_{$case}.hold_late), v(xsw_{$case}.hold_late_n), v(vsw_a), v(vsw_a)))
   let stress = larger(stress, across(v(xsw_{$case}.hold_late), v(xsw_{$case}.hold_late_n), 0, 0))
   let stress = larger(stress, across(v(xsw_{$case}.cap_bottom), v(xsw_{$case}.kick_late), 0, 0))
-  let stress = larger(stress, across(v(xsw_{$case}.cap_top), v(xsw_{$case}.boost), v(xsw_{$case}.local), v(xsw_{$case}.cap_top)))
+  let stress = larger(stress, across(v(xsw_{$case}.cap_top), v(xsw_{$case}.boost), v(vsw_a), v(xsw_{$case}.cap_top)))
   let stress = larger(stress, across(v(xsw_{$case}.boost), v(xsw_{$case}.lift_gate), v(xsw_{$case}.cap_top), v(xsw_{$case}.cap_top)))
   let stress = larger(stress, across(v(xsw_{$case}.boost), v(xsw_{$case}.lift_gate), v(xsw_{$case}.cap_bottom), v(xsw_{$case}.cap_bottom)))
   let stress = larger(stress, across(v(xsw_{$case}.lift_gate), v(xsw_{$case}.boost), v(xsw_{$case}.cap_top), v(xsw_{$case}.cap_top)))
   let stress = larger(stress, across(v(xsw_{$case}.lift_gate), v(xsw_{$case}.boost), v(xsw_{$case}.cap_bottom), v(xsw_{$case}.cap_bottom)))
-  let stress = larger(stress, across(v(xsw_{$case}.lift_gate), v(xsw_{$case}.hold_late_n), v(xsw_{$case}.local), v(xsw_{$case}.cap_top)))
+  let stress = larger(stress, across(v(xsw_{$case}.lift_gate), v(xsw_{$case}.hold_late_n), v(vsw_a), v(xsw_{$case}.cap_top)))
   let stress = larger(stress, across(v(pin_{$case}), v(xsw_{$case}.boost), v(xsw_{$case}.cap_bottom), v(xsw_{$case}.cap_bottom)))
   let stress = larger(stress, across(v(out_{$case}), v(xsw_{$case}.boost), v(pin_{$case}), v(xsw_{$case}.cap_bottom)))
-  let stress = larger(stress, across(v(xsw_{$case}.cap_bottom), v(xsw_{$case}.local), 0, 0))
+  let stress = larger(stress, across(v(xsw_{$case}.cap_bottom), v(vsw_a), 0, 0))
 end
 echo "stress_max_v = $&stress"
 

@@ -82,10 +82,22 @@ instants at ff_hot (sine at ff_hot, extracted DAC). The output now sinks
 through 150 fF, sinks the kick while it lasts. The same bench on the same layout with that buffer
 gives 5.1 mV at ff_hot, and the vcm deck gives a phase margin of 74.1 to 77.3
 degrees and a loop gain of at least 48.5 dB over the four corners.
-At ss_cold, however, the sine bench gives 10.66 mV with this buffer against
+At ss_cold, however, the sine bench gave 10.66 mV with this buffer against
 6.1 mV with the class A one (clean-clone CI run and a run of the earlier
-commit), so the fix moved the miss to the slow, cold corner. Its cause there
-has not been found, and the row stands in the pending list.
+commit).
+
+**VCM was still starting at the first recorded sample at ss_cold.** The
+10.66 mV came from one sample, the first of the record, 12.8 mV below the
+mean, and every other sample lay within 1.1 mV. The 2 uA bias charged 6.7 pF
+of gate on the three L = 8 um mirror devices, so the bias node, and with it
+the tail, took about 1 us to settle after a 100 ns ramp, and VCM lagged its
+tap by 300 mV at 200 ns. The first return kick then met a boost gate that
+had not settled, and VCM fell 10 mV below its mean before the first sample.
+With L = 4 um and the same W/L the gate area is a quarter, VCM reaches its
+tap by 350 ns, and the sine bench at ss_cold gives 3.06 mV and 9.48 bits
+(signoff sim of the sine bench at ss_cold, extracted DAC). The vcm deck gives
+a phase margin of 74.1 to 77.3 degrees and a loop gain of 46.7 to 49.5 dB at
+the four corners.
 
 **Vrefp drove 56 mA into an unpowered supply.** The reference PMOS had their
 n-wells on vdd, so with vrefp up first their junctions conducted. The

@@ -83,8 +83,9 @@ def parse_figures(text, bench, corner):
 def run_one(bench, corner, folder):
     config = corner_config(corner, folder)
     started = time.time()
-    result = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner["name"]],
-                            cwd=ROOT, capture_output=True, text=True)
+    # the crossings are of process, supply and temperature; mismatch runs at tt alone
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner["name"], "--samples", "0"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log = Path(folder) / f'{bench}.{corner["name"]}.log'
     log.write_text(result.stdout + result.stderr)
     try:

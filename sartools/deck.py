@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
-LEAF_CELLS = ["bootstrap_switch", "dac_half", "comparator", "vcm_buffer"]
+LEAF_CELLS = ["bootstrap_switch", "switch_supply", "dac_half", "comparator", "vcm_buffer"]
 OSDI_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 # passive corners that go with each process corner when run outside sign-off

@@ -7,9 +7,10 @@
 + ctrim4 ctrim3 ctrim2 ctrim1 ctrim0 btrim2 btrim1 btrim0
 + outp outn vrefp ibias vdd vss
 
-* input switches
-xswp vinp topp smp vdd vss bootstrap_switch
-xswn vinn topn smp vdd vss bootstrap_switch
+* input switches on their own supply, held at 1.2 V or less
+xsup vrefp vdd vsw vss switch_supply
+xswp vinp topp smp vsw vss bootstrap_switch
+xswn vinn topn smp vsw vss bootstrap_switch
 
 * DAC halves, the N half takes the complementary up signals
 xdacp topp lsbp park9 park8 park7 park6 park5 park4 park3 park2 park1 park0
