@@ -5,7 +5,7 @@ TEMP ?= 27
 VDD ?= 1.2
 SEED ?= 7
 JOBS ?= 4
-CROSSING_BENCHES ?= dac_settling comparator_decision bootstrap_switch vcm sine
+CROSSING_BENCHES ?= dac_settling comparator_decision bootstrap_switch switch_supply vcm sine
 PYTHON ?= python3
 CONFIG := signoff/arobridgesar.toml
 

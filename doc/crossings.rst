@@ -191,15 +191,14 @@ layout before the group weights were balanced.
 Input switch
 ------------
 
-The bootstrap_switch deck ran at the same 22 crossings on the latched switch
-(``python3 -m sartools.crossings bootstrap_switch``). The switch tracks and
-holds at every crossing, with at most 223 ohm and 0.17 LSB of hold droop, but
-its worst voltage between two terminals exceeds 1.32 V at 1.32 V supply
-everywhere except on ff and fs at 105 C and on ff with wcs passives. The three
-diode-connected NMOS that clamp its local supply hold it near 1.2 V only where
-their thresholds are low, so at cold or slow 1.32 V crossings the local supply
-and the edges above it reach up to 1.42 V. This miss stands in the pending
-list with its figures.
+The bootstrap_switch deck ran at the same 22 crossings on the latched switch,
+with every two switches on a switch_supply as in the converter
+(``python3 -m sartools.crossings bootstrap_switch`` on commit 168bc7c). The
+switch tracks and holds at every crossing, and no device sees more than
+1.270 V between two terminals. Before the switch supply, the latched switch
+reached 1.33 to 1.42 V at eight of the 1.32 V crossings, because the clamp of
+its local supply held only where thresholds were low. The power column is one
+switch with half a switch supply.
 
 .. list-table::
    :header-rows: 1
@@ -210,112 +209,311 @@ list with its figures.
      - Hold droop (LSB)
      - Power (uW)
    * - tt_1v08_m40c
-     - 1.170
+     - 1.162
      - 171
-     - 0.009
-     - 0.88
+     - 0.012
+     - 2.80
    * - tt_1v08_105c
-     - 1.139
-     - 208
-     - 0.045
-     - 1.76
+     - 1.147
+     - 204
+     - 0.047
+     - 3.98
    * - tt_1v32_m40c
-     - 1.405
-     - 116
-     - 0.007
-     - 1.65
-   * - tt_1v32_105c
-     - 1.334
-     - 160
-     - 0.043
-     - 5.33
-   * - ss_1v08_m40c
-     - 1.183
-     - 189
-     - 0.010
-     - 0.89
-   * - ss_1v08_105c
-     - 1.159
-     - 223
-     - 0.015
-     - 1.09
-   * - ss_1v32_m40c
-     - 1.417
-     - 120
-     - 0.006
-     - 1.36
-   * - ss_1v32_105c
-     - 1.387
-     - 159
-     - 0.012
-     - 2.69
-   * - ff_1v08_m40c
-     - 1.149
-     - 159
-     - 0.010
-     - 1.00
-   * - ff_1v08_105c
-     - 1.097
-     - 208
-     - 0.173
-     - 3.43
-   * - ff_1v32_m40c
-     - 1.378
-     - 118
-     - 0.009
-     - 3.08
-   * - ff_1v32_105c
-     - 1.272
-     - 169
-     - 0.171
-     - 9.59
-   * - sf_1v08_m40c
-     - 1.169
-     - 180
-     - 0.012
-     - 0.86
-   * - sf_1v08_105c
-     - 1.145
-     - 215
-     - 0.025
-     - 1.32
-   * - sf_1v32_m40c
-     - 1.415
-     - 118
-     - 0.008
-     - 1.41
-   * - sf_1v32_105c
-     - 1.362
-     - 160
-     - 0.021
-     - 3.83
-   * - fs_1v08_m40c
-     - 1.165
-     - 163
-     - 0.008
-     - 0.92
-   * - fs_1v08_105c
-     - 1.132
-     - 205
-     - 0.079
-     - 2.40
-   * - fs_1v32_m40c
-     - 1.391
-     - 116
-     - 0.007
-     - 2.14
-   * - fs_1v32_105c
-     - 1.310
-     - 163
-     - 0.078
-     - 7.08
-   * - ss_1v08_m40c_bcs
-     - 1.183
-     - 190
+     - 1.252
+     - 147
      - 0.014
-     - 0.80
+     - 13.61
+   * - tt_1v32_105c
+     - 1.227
+     - 183
+     - 0.050
+     - 15.23
+   * - ss_1v08_m40c
+     - 1.175
+     - 190
+     - 0.016
+     - 2.40
+   * - ss_1v08_105c
+     - 1.155
+     - 223
+     - 0.022
+     - 3.28
+   * - ss_1v32_m40c
+     - 1.270
+     - 156
+     - 0.015
+     - 11.88
+   * - ss_1v32_105c
+     - 1.246
+     - 192
+     - 0.022
+     - 13.03
+   * - ff_1v08_m40c
+     - 1.154
+     - 159
+     - 0.010
+     - 3.55
+   * - ff_1v08_105c
+     - 1.132
+     - 199
+     - 0.170
+     - 5.50
+   * - ff_1v32_m40c
+     - 1.246
+     - 141
+     - 0.015
+     - 15.92
+   * - ff_1v32_105c
+     - 1.221
+     - 180
+     - 0.175
+     - 18.19
+   * - sf_1v08_m40c
+     - 1.170
+     - 179
+     - 0.015
+     - 2.73
+   * - sf_1v08_105c
+     - 1.151
+     - 213
+     - 0.030
+     - 3.93
+   * - sf_1v32_m40c
+     - 1.252
+     - 152
+     - 0.016
+     - 13.55
+   * - sf_1v32_105c
+     - 1.230
+     - 189
+     - 0.031
+     - 15.12
+   * - fs_1v08_m40c
+     - 1.159
+     - 163
+     - 0.010
+     - 2.87
+   * - fs_1v08_105c
+     - 1.155
+     - 198
+     - 0.080
+     - 4.06
+   * - fs_1v32_m40c
+     - 1.250
+     - 142
+     - 0.013
+     - 13.65
+   * - fs_1v32_105c
+     - 1.238
+     - 179
+     - 0.084
+     - 15.30
+   * - ss_1v08_m40c_bcs
+     - 1.174
+     - 191
+     - 0.016
+     - 3.11
    * - ff_1v32_105c_wcs
-     - 1.264
-     - 168
-     - 0.140
-     - 8.92
+     - 1.226
+     - 176
+     - 0.144
+     - 13.77
+
+Switch supply
+-------------
+
+The switch_supply deck ran at the 22 crossings on commit 168bc7c
+(``python3 -m sartools.crossings switch_supply``). The phase margin is the
+worse of the loop at 1.32 V and at 1.25 V with both switches on the rail, and
+it does not depend on the crossing's supply. The rail and the settling come
+from the start-up at the crossing's own supply, with both switches sampling.
+At 1.08 V the shunt stays off and the rail never rises above its ripple, so
+the settling time reads 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin (deg, at least 50)
+     - Loop gain (dB)
+     - Rail at 1.32 V (V)
+     - Rail, settled mean (V)
+     - Rail peak at start-up (V)
+     - Settling after the ramp (ns)
+     - Power with both switches (uW)
+   * - tt_1v08_m40c
+     - 55.5
+     - 20.7
+     - 1.149
+     - 1.058
+     - 1.073
+     - 0
+     - 5.5
+   * - tt_1v08_105c
+     - 73.7
+     - 16.8
+     - 1.141
+     - 1.054
+     - 1.068
+     - 0
+     - 7.9
+   * - tt_1v32_m40c
+     - 55.5
+     - 20.7
+     - 1.149
+     - 1.148
+     - 1.206
+     - 117
+     - 27.3
+   * - tt_1v32_105c
+     - 73.7
+     - 16.8
+     - 1.141
+     - 1.140
+     - 1.209
+     - 126
+     - 30.6
+   * - ss_1v08_m40c
+     - 57.7
+     - 20.6
+     - 1.151
+     - 1.057
+     - 1.073
+     - 0
+     - 4.6
+   * - ss_1v08_105c
+     - 78.2
+     - 16.5
+     - 1.145
+     - 1.054
+     - 1.070
+     - 0
+     - 6.4
+   * - ss_1v32_m40c
+     - 57.7
+     - 20.6
+     - 1.151
+     - 1.151
+     - 1.211
+     - 141
+     - 23.9
+   * - ss_1v32_105c
+     - 78.2
+     - 16.5
+     - 1.145
+     - 1.145
+     - 1.226
+     - 161
+     - 26.2
+   * - ff_1v08_m40c
+     - 53.6
+     - 20.9
+     - 1.146
+     - 1.058
+     - 1.072
+     - 0
+     - 7.1
+   * - ff_1v08_105c
+     - 68.5
+     - 16.9
+     - 1.135
+     - 1.047
+     - 1.058
+     - 0
+     - 11.1
+   * - ff_1v32_m40c
+     - 53.6
+     - 20.9
+     - 1.146
+     - 1.146
+     - 1.236
+     - 74
+     - 32.0
+   * - ff_1v32_105c
+     - 68.5
+     - 16.9
+     - 1.135
+     - 1.135
+     - 1.216
+     - 74
+     - 36.6
+   * - sf_1v08_m40c
+     - 55.9
+     - 21.2
+     - 1.148
+     - 1.058
+     - 1.073
+     - 0
+     - 5.4
+   * - sf_1v08_105c
+     - 73.7
+     - 17.1
+     - 1.140
+     - 1.054
+     - 1.068
+     - 0
+     - 7.8
+   * - sf_1v32_m40c
+     - 55.9
+     - 21.2
+     - 1.148
+     - 1.148
+     - 1.206
+     - 119
+     - 27.2
+   * - sf_1v32_105c
+     - 73.7
+     - 17.1
+     - 1.140
+     - 1.140
+     - 1.206
+     - 125
+     - 30.4
+   * - fs_1v08_m40c
+     - 55.0
+     - 20.4
+     - 1.149
+     - 1.058
+     - 1.073
+     - 0
+     - 5.7
+   * - fs_1v08_105c
+     - 73.6
+     - 16.6
+     - 1.141
+     - 1.053
+     - 1.067
+     - 0
+     - 8.2
+   * - fs_1v32_m40c
+     - 55.0
+     - 20.4
+     - 1.149
+     - 1.149
+     - 1.212
+     - 118
+     - 27.4
+   * - fs_1v32_105c
+     - 73.6
+     - 16.6
+     - 1.141
+     - 1.140
+     - 1.214
+     - 128
+     - 30.7
+   * - ss_1v08_m40c_bcs
+     - 60.7
+     - 20.4
+     - 1.150
+     - 1.059
+     - 1.072
+     - 0
+     - 6.2
+   * - ff_1v32_105c_wcs
+     - 72.5
+     - 17.1
+     - 1.140
+     - 1.139
+     - 1.214
+     - 149
+     - 27.7

@@ -198,8 +198,37 @@ diode-connected NMOS on its local supply start to conduct near 1.2 V at
 ff_hot, but at a cold or slow 1.32 V crossing their thresholds are higher,
 the local supply follows vdd, and edges above it put up to 1.42 V across a
 device (bootstrap_switch at the crossings). The four corners of the
-specification hold at 1.27 V. A clamp that tracks a reference instead of
-thresholds is still to be designed, and the miss stands in the pending list.
+specification held at 1.27 V.
+
+**The switches now run from a shunt supply set by vrefp.** The switch_supply
+block feeds both switches through 10 kohm and compares 5/8 of its rail with
+5/7 of vrefp, and a wide PMOS shunt takes the excess, so the rail sits at
+1.14 to 1.15 V at every 1.32 V crossing and 30 mV below vdd at 1.08 V. The
+switches lost their own feed resistor and clamp. A set point of 1.2 V still
+left 1.327 and 1.329 V at ss, 1.32 V, because the edges there overshoot the
+rail by 0.13 V. A first cut ran its comparator from the rail, and the 20 kohm
+feed then dropped 94 mV at 1.08 V. A comparator input at the full vrefp put
+the tail so high at ff_hot that the mirror had no room at 1.08 V. The shunt
+gate is held by 210 fF in series with 95 kohm to ground, which gives 57.7 to
+78.2 degrees of phase margin at the four corners. The loop gain is only 13 to
+21 dB, so the rail rises 10 mV from 1.25 to 1.32 V. The block and both
+switches take 12.8 uW at tt and 36.6 uW at ff_hot, where the shunt carries
+most of the 10 kohm current (switch_supply deck, schematic).
+
+**A sine run at ss, 1.32 V, -40 C stopped near its end.** With the switches
+on their shunt supply, the sine bench at that crossing stopped at 6.68 us of
+6.93 us with "timestep too small" at the inner diode of the P-side switch's
+isolated well, during the hold at the end of a conversion. The other sine
+crossings ran to the end. The cause has not been found. At the same crossing
+the bootstrap deck puts the capacitor bottom, the isolated p-well, up to
+43 mV above the switch rail, the deep n-well, so the well diode comes to the
+edge of conduction, where the kit's model has no series resistance. The
+crossing stands in the pending list.
+
+**The shunt supply's deck needed leaks on the top plates.** With both
+switches holding, their top plates float at DC, and the operating point
+failed at -40 C on the well diode of the isolation. 1 Gohm from each top
+plate to ground gives them a level, as in the vcm deck.
 
 **A mismatch sample stopped with timestep too small.** On the earlier input
 switch, the fourth tt mismatch sample of the sine bench stopped at 3.494 us,

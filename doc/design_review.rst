@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases by hand and reported only faults that they could
 show. A second reading of the plan added S1 to S3. The table keeps each finding,
 its severity, the fix and the test or run that covers it. A review of the first
-circuit added F1 to F9, and a review of the plan change P1 to P5. The figures
+circuit added F1 to F9, a review of the plan change P1 to P5, and a review of
+the input switches' shunt supply W1 to W3. The figures
 come from signoff sim and make runs of this work, each marked schematic or
 extracted. Open means that the covering run is part of later work.
 
@@ -149,16 +150,18 @@ extracted. Open means that the covering run is part of later work.
      - high
      - The switch gate is a latch between the bootstrap capacitor plates,
        flipped by capacitors, so no cascode ties it to ground. One isolated
-       p-well on the capacitor bottom, its deep n-well on a local supply
-       clamped near 1.2 V at ff_hot, and smp through a divider.
+       p-well on the capacitor bottom, its deep n-well on the switch's
+       supply, and smp through a divider. Both switches run from the
+       switch_supply block, a shunt that holds their rail at 1.14 times
+       vrefp.
      - stress_max_v of the bootstrap_switch deck, schematic, every terminal
-       and the well included: 1.271, 1.183, 1.159 and 1.272 V at tt, ss_cold,
-       ss_hot and ff_hot (2.16 V with the first switch). The zero deck at
-       ss_cold and ff_hot and the sine bench at tt (8.82 bits) and ss_cold
-       (9.02 bits) ran without an ngspice error. A first cut with isolated
-       wells on vdd reached 1.32 to 1.44 V, and its well diode stopped
-       converter runs. At the 1.32 V crossings the latched switch still
-       reaches 1.33 to 1.42 V, which stands in the pending list.
+       and the well included: 1.279, 1.174, 1.155 and 1.267 V at tt,
+       ss_cold, ss_hot and ff_hot (2.16 V with the first switch), and the
+       same deck at the 22 crossings (see the crossing table). A first cut
+       with isolated wells on vdd reached 1.32 to 1.44 V, and its well diode
+       stopped converter runs. The latched switch on a local supply clamped
+       by three diode-connected NMOS still reached 1.33 to 1.42 V at the
+       1.32 V crossings.
    * - F4
      - The converter decks converged only through ngspice's transient
        fallback, which failed at one corner of the grid.
@@ -166,8 +169,9 @@ extracted. Open means that the covering run is part of later work.
      - Every converter and block deck ramps its supplies from 0 V.
      - Every deck of the CI run starts from its ramp. The converter decks
        start with uic because the unpowered operating point still failed at
-       ss_cold. The block decks ran at the 22 crossings, and the sine bench
-       did not (listed as pending).
+       ss_cold. The block decks and the sine bench ran at the 22 crossings.
+       The sine run at ss, 1.32 V, -40 C stopped with "timestep too small"
+       at 6.68 us, at a well diode of the input switch (listed as pending).
    * - F5
      - The trim range was shown at typical process only.
      - medium
@@ -234,3 +238,34 @@ extracted. Open means that the covering run is part of later work.
      - medium
      - The fault moves the rollover itself.
      - Later work, the model bench.
+   * - W1
+     - With the sample clock running while the supply ramps to 1.32 V at
+       -40 C, the switch rail overshoots to 1.25 to 1.27 V for about 100 ns
+       before the shunt takes over, and an edge in that time puts up to
+       1.353 V across a switch device (tt, 100 ns ramp, first edge at
+       200 ns).
+     - high
+     - The power-up rule holds rst_n low for 1 us after VDD and Vrefp are
+       within their ranges. In reset the sequencer holds smp low, so the
+       switches stay in hold while the rail settles, and no device sees
+       more than the rail.
+     - settle_ns of the switch_supply deck, the time from the end of the
+       ramp until the rail is within 10 mV of its ripple peaks, schematic,
+       and the review's own runs. The bootstrap_switch deck's first edges
+       fall at 20 and 43 ns, while the rail is still below its set point.
+   * - W2
+     - With VDD up and Vrefp absent, the reference tap is at 0 V, the shunt
+       turns fully on, and the rail falls to 0.52 to 0.58 V while the block
+       draws 76 to 81 uA.
+     - low
+     - None. Nothing is overstressed, and the current stops when Vrefp
+       comes up. The power-up section of the README gives the figure.
+     - The review's own runs.
+   * - W3
+     - The switch_supply deck ran ff only at 105 C, where the phase margin
+       is 67 degrees, while ff at -40 C with wcs passives gives 51.3 degrees.
+     - low
+     - None, the margin holds 50 degrees. The crossings run the deck at ff
+       -40 C with bcs passives.
+     - switch_supply deck at the 22 crossings and the review's own run at
+       ff, -40 C, wcs.

@@ -8,34 +8,36 @@ VINP -[bootstrap_switch]- TOPP --+-- MSB array 16C 8C 4C 2C C --- bottom-plate s
                                  +-- comparator INP
 VINN -[bootstrap_switch]- TOPN -- the same, mirrored, with the complementary up signals -- comparator INN
 VREFP -- rppd divider -- vcm_buffer -- VCM (10 pF) -- both dac_half
+VDD -- switch_supply (shunt, 1.14 x VREFP) -- VSW -- both bootstrap_switch
 clk, rst_n, tm[1:0], ctrim[4:0], btrim[2:0] -- sar_logic -- smp, lrst, shrt, cclk, park/up per capacitor, data[9:0], valid
 ```
 
 ## Results
 
-The DAC halves are drawn (see below) and every converter bench simulates their extraction. The extracted converter figures come from the signoff run of a clean-clone CI run on commit a4ebc8d, and the block decks from `signoff sim signoff/arobridgesar.toml BENCH --corner CORNER` on this work's commits. The settling row comes from `signoff sim signoff/dac_half.toml dac_settling` on the balanced layout, the input switch rows from `signoff sim` of its deck on the latched switch, and the VCM buffer rows from `signoff sim` of the vcm deck on the kick-sinking buffer. The schematic ENOB row was run before those two blocks changed and has not been repeated. Each figure says whether it is schematic or extracted. None comes from a model yet.
+The DAC halves are drawn (see below) and every converter bench simulates their extraction. The converter and block figures below come from the signoff run of a clean-clone CI run on commit 39d961c, which has the VCM buffer with the shorter bias mirror and the input switches on their shunt supply. The settling row comes from `signoff sim signoff/dac_half.toml dac_settling` on the balanced layout, and the schematic ENOB row from an earlier input switch and VCM buffer. Each figure says whether it is schematic or extracted. None comes from a model yet.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|
 | Sine-fit ENOB, schematic DAC, earlier input switch and VCM buffer (bits) | 9.50 | | 9.49 | 9.47 | at least 8.5 | sine, `make sim` |
-| Sine-fit ENOB, extracted DAC (bits) | 9.42 | 9.38 | 9.35 | 9.26 | at least 8.5 | sine |
-| Sine-fit ENOB, extracted DAC, 4 mismatch seeds at tt (bits) | 9.38 to 9.90 | | | | at least 8.5 | sine |
-| Power, extracted DAC (uW) | 71.7 | 59.3 | 61.8 | 101.4 | at most 200 at tt | sine |
-| VCM at the sampling instants, extracted DAC (mV from its mean) | 3.66 | 10.66 | 5.68 | 5.16 | at most 10 | sine |
-| Offset-mode code against zero input, extracted DAC (LSB) | 0 | 1.0 | 0.5 | 0 | at most 1 | zero |
-| Comparator offset after trim, 20 seeds, extracted DAC (mV) | 1.09 at most, from -6.84 to 7.28 before | | | | at most 1.95 at tt | trim |
+| Sine-fit ENOB, extracted DAC (bits) | 9.57 | 9.33 | 9.15 | 9.21 | at least 8.5 | sine |
+| Sine-fit ENOB, extracted DAC, 4 mismatch seeds at tt (bits) | 9.20 to 9.41 | | | | at least 8.5 | sine |
+| Power, extracted DAC (uW) | 81.9 | 61.9 | 66.7 | 120.1 | at most 200 at tt | sine |
+| VCM at the sampling instants, extracted DAC (mV from its mean) | 2.46 | 3.07 | 4.51 | 2.38 | at most 10 | sine |
+| Offset-mode code against zero input, extracted DAC (LSB) | 0 | 0 | 0.5 | 0 | at most 1 | zero |
+| Comparator offset after trim, 20 seeds, extracted DAC (mV) | 1.16 at most, from -4.03 to 9.16 before | | | | at most 1.95 at tt | trim |
 | DAC settling 6 ns after the 16C step, two extracted halves (LSB) | 0.027 | 0.0095 | 0.019 | 0.018 | at most 0.25 | dac_settling |
-| Input switch, worst voltage between two terminals, schematic (V) | 1.271 | 1.183 | 1.159 | 1.272 | at most 1.32 | bootstrap_switch |
-| Input switch on-resistance, schematic (ohm) | 149 | 189 | 223 | 169 | at most 300 at ss_cold | bootstrap_switch |
+| Input switch, worst voltage between two terminals, schematic (V) | 1.260 | 1.175 | 1.155 | 1.221 | at most 1.32 | bootstrap_switch |
+| Input switch on-resistance, schematic (ohm) | 148 | 190 | 223 | 171 | at most 300 at ss_cold | bootstrap_switch |
+| Switch supply phase margin, both switches on the rail, schematic (deg) | 66.6 | 57.7 | 78.2 | 68.5 | at least 50 | switch_supply |
 | Comparator noise, an estimate from .noise (uV rms) | 175 | 131 | 221 | 217 | at most 250 | comparator_noise |
 | Comparator decision at 0.1 LSB, schematic (ns) | 1.20 | 2.66 | 1.67 | 0.77 | at most 3 at ss_cold | comparator_decision |
 | Comparator trim step, schematic (LSB) | 0.58 | 0.31 | 0.55 | 0.85 | at most 1 | comparator_trim |
-| VCM buffer phase margin, worse DAC load, schematic buffer and DAC (deg) | 75.0 | 76.4 | 77.3 | 74.1 | at least 50 | vcm |
-| VCM buffer loop gain, schematic buffer and DAC (dB) | 51.1 | 51.1 | 49.3 | 48.5 | at least 46 | vcm |
+| VCM buffer phase margin, worse DAC load, schematic buffer and DAC (deg) | 74.8 | 76.3 | 77.3 | 74.1 | at least 50 | vcm |
+| VCM buffer loop gain, schematic buffer and DAC (dB) | 49.3 | 49.5 | 47.5 | 46.7 | at least 46 | vcm |
 
-The extracted DAC loses about 0.2 bit against the schematic at tt, because the wiring of the top plate and the LSB node still couples slightly unevenly to the bottom plates of the groups. `make layout` prints each group's weight error, at most 0.074 LSB (the 4C group) against a budget of 0.25 LSB. A femtofarad from a bottom plate to the top plate is worth 16/24.6 LSB and one to the LSB node 1/24.6 LSB. The LSB dummy switches only in the bridge test, so it is judged against the share of the converting LSB groups.
+The schematic ENOB row ran on an earlier input switch and VCM buffer, so it does not compare directly with the extracted row. The wiring of the top plate and the LSB node still couples slightly unevenly to the bottom plates of the groups. `make layout` prints each group's weight error, at most 0.074 LSB (the 4C group) against a budget of 0.25 LSB. A femtofarad from a bottom plate to the top plate is worth 16/24.6 LSB and one to the LSB node 1/24.6 LSB. The LSB dummy switches only in the bridge test, so it is judged against the share of the converting LSB groups.
 
-Two figures are still short and stand in `signoff/pending`. VCM sits 10.66 mV from its mean at the sampling instants at ss_cold, against 10 mV. The input switch holds 1.27 V between any two terminals at the four corners, but reaches 1.33 to 1.42 V at the 1.32 V crossings of the crossing table, because the clamp of its local supply holds only where thresholds are low.
+The input switches run from a rail that the switch_supply block holds at 1.14 times Vrefp, so the switch logic sees at most 1.27 V between any two terminals at every crossing of the ranges (see the crossing table). At a 1.08 V supply the rail sits about 30 mV below VDD. At ff_hot the shunt carries most of the 10 kohm feed current, which is why the power there rose from 101 to 120 uW.
 
 The trim search on 20 mismatch seeds, with the schematic DAC, gives an offset after trim of at most 0.97 mV at ss and at most 1.22 mV at ff, both at 1.2 V and 27 C, where the tester trims (`make trim-sweep`, against 1.95 mV). Seed 7 at tt trims from 1.53 mV to 0.28 mV with code 14.
 
@@ -43,7 +45,9 @@ Every unit capacitor of `dac_half` gets its own mismatch draw. A seeded run of t
 
 ## Power-up
 
-The reference switches sit in n-wells on Vrefp, so the supplies can come up in either order. With Vrefp up and VDD at 0 V the macro draws only the divider's 4.6 to 5.7 uA from Vrefp, and at most 18 uA at the edge (sequencing deck, schematic, four corners).
+Hold rst_n low for at least 1 us after VDD and Vrefp are within their ranges. In reset the sequencer keeps smp low, so the input switches hold while their supply settles. With a 1.32 V supply that rail overshoots its set point by up to 0.12 V for about 200 ns after the ramp, and a sampling edge in that time would put up to 1.35 V across a switch device (switch_supply deck, schematic, and the review's runs in the design review table, W1).
+
+The reference switches sit in n-wells on Vrefp, so the supplies can come up in either order. With Vrefp up and VDD at 0 V the macro draws only the dividers' 4.6 to 5.7 uA from Vrefp, and at most 18 uA at the edge (sequencing deck, schematic, four corners, before the switch supply was added). With VDD up and Vrefp still at 0 V, the switch supply takes its rail down to about 0.55 V and draws about 80 uA until Vrefp comes up (review run W2, schematic, on the first set point of 1.2 V).
 
 ## Layout
 
@@ -105,7 +109,8 @@ make check
 | comparator_trim | deck | trip_mv, trim_step_lsb, trim_range_lsb | all |
 | comparator_noise | deck | noise_uv_rms, an estimate from .noise | all |
 | comparator_memory | deck | memory_uv | all |
-| bootstrap_switch | deck | stress_max_v, ron_max_ohm, track_error_lsb, hold_droop_lsb, injection_mv, sine_fit_error_lsb, sample_gain, sample_delay_ps | all |
+| bootstrap_switch | deck, every two switches on a switch_supply | stress_max_v, ron_max_ohm, track_error_lsb, hold_droop_lsb, injection_mv, sine_fit_error_lsb, sample_gain, sample_delay_ps | all |
+| switch_supply | deck, loop opened at the comparator input with both switches on the rail, and a start-up | pm_deg, ugf_hz, dc_gain_db, vsw_at_1v32_v, vsw_peak_v, settle_ns, power_uw | all |
 | vcm_kick | deck, both DAC halves returning to VCM at the end of a conversion | vcm_sample_error_mv, vcm_return_peak_mv, vcm_convert_error_mv, vcm_rest_drift_mv | outside CI |
 | sequencing | deck, both power-up orders | peak and settled currents from Vrefp and VDD | all |
 
@@ -118,11 +123,12 @@ Each figure is the CPU time of one run on one thread, from `signoff sim` and `ma
 | Bench | CPU time a run | Runs in CI |
 |---|---|---|
 | sine, schematic DAC | 890 to 995 s | |
-| sine, extracted DAC | 1260 to 1660 s (1393 to 1516 s in the clean-clone CI run) | 4 corners and 4 seeds |
+| sine, extracted DAC | 1520 to 1730 s in the clean-clone CI run on 39d961c, which shared the machine with the crossing runs | 4 corners and 4 seeds |
 | trim | 165 to 400 s | 20 seeds at tt |
 | zero | about 180 s | 4 corners |
 | dac_settling, extracted | 49 to 64 s | 4 corners in each configuration |
 | vcm, sequencing | about 60 s | 4 corners |
-| bootstrap_switch | about 150 s | 4 corners |
+| bootstrap_switch | about 200 s | 4 corners |
+| switch_supply | 30 to 50 s | 4 corners |
 
-The sine bench misses the 6-minute budget of the plan, and stands in `signoff/pending` with the three settings that were tried.
+The sine bench misses the 6-minute budget of the plan, and stands in `signoff/pending` with the four settings that were tried. The clean-clone CI run on 39d961c took 116 minutes of wall time and 442 CPU minutes while the crossing runs shared the eight cores.
