@@ -12,9 +12,11 @@ apart, the passive corner.
 The table comes from ``python3 -m sartools.crossings BENCH`` runs of this work
 on the schematic comparator and VCM buffer and on the extracted DAC halves
 (dac_settling ran with the drawn block's configuration). The VCM columns come
-from a run on the buffer with the kick-sinking output device. Every run started
-from its supply ramp without ngspice's transient fallback, and no block of this
-table stopped working or missed a budget at any crossing.
+from a run on the buffer whose class A sink is 14 um / 8 um, twice the length
+of its bias device. Every run started from its supply ramp without ngspice's
+transient fallback, and no block of this table stopped working or missed a
+budget at any crossing. The VCM buffer's DC error in that run lies between
+-1.67 and 0.00 mV, worst at ss_1v08_m40c_bcs.
 
 .. list-table::
    :header-rows: 1
@@ -30,156 +32,156 @@ table stopped working or missed a budget at any crossing.
      - 1.56
      - 0.022
      - 0.07
-     - 75.0
-     - 51.2
-     - 3.74
+     - 74.9
+     - 51.1
+     - 3.78
    * - tt_1v08_105c
      - 1.16
      - 0.032
      - 0.32
-     - 76.2
-     - 48.8
-     - 4.47
+     - 76.1
+     - 48.5
+     - 4.31
    * - tt_1v32_m40c
      - 1.37
      - 0.020
      - 0.01
-     - 73.9
+     - 73.8
      - 52.5
-     - 3.28
+     - 3.32
    * - tt_1v32_105c
      - 1.00
      - 0.027
      - 0.01
-     - 75.3
-     - 49.9
-     - 3.92
+     - 75.2
+     - 49.5
+     - 3.78
    * - ss_1v08_m40c
      - 2.66
      - 0.006
      - 2.01
-     - 76.4
-     - 51.1
-     - 4.44
+     - 76.5
+     - 50.7
+     - 4.58
    * - ss_1v08_105c
      - 1.67
      - 0.016
      - 2.43
      - 77.3
-     - 49.3
-     - 5.37
+     - 49.0
+     - 5.29
    * - ss_1v32_m40c
      - 2.40
      - 0.019
      - 0.01
-     - 75.3
-     - 52.4
-     - 3.87
+     - 75.5
+     - 52.0
+     - 4.02
    * - ss_1v32_105c
      - 1.39
      - 0.032
      - 0.02
-     - 76.4
-     - 50.5
-     - 4.68
+     - 76.3
+     - 50.2
+     - 4.62
    * - ff_1v08_m40c
      - 1.04
      - 0.023
      - 0.02
-     - 73.3
-     - 51.4
-     - 3.01
+     - 73.0
+     - 51.5
+     - 2.97
    * - ff_1v08_105c
      - 0.86
      - 0.028
      - 0.04
      - 75.0
-     - 47.7
-     - 3.55
+     - 47.3
+     - 3.34
    * - ff_1v32_m40c
      - 0.91
      - 0.021
      - 0.02
-     - 72.2
-     - 52.6
-     - 2.65
+     - 71.9
+     - 52.7
+     - 2.62
    * - ff_1v32_105c
      - 0.77
      - 0.018
      - 0.02
-     - 74.1
-     - 48.5
-     - 3.14
+     - 74.0
+     - 48.1
+     - 2.95
    * - sf_1v08_m40c
      - 1.89
      - 0.017
      - 0.12
-     - 74.8
-     - 51.3
-     - 3.70
+     - 74.9
+     - 51.1
+     - 3.79
    * - sf_1v08_105c
      - 1.26
      - 0.028
      - 0.70
-     - 76.0
-     - 49.3
-     - 4.47
+     - 75.9
+     - 49.0
+     - 4.35
    * - sf_1v32_m40c
      - 1.72
      - 0.019
      - 0.02
      - 73.8
-     - 52.6
-     - 3.27
+     - 52.4
+     - 3.36
    * - sf_1v32_105c
      - 1.11
      - 0.029
      - 0.02
-     - 75.1
-     - 50.4
-     - 3.95
+     - 75.0
+     - 50.1
+     - 3.85
    * - fs_1v08_m40c
      - 1.35
      - 0.024
      - 0.03
-     - 75.1
+     - 75.0
      - 51.2
-     - 3.78
+     - 3.77
    * - fs_1v08_105c
      - 1.10
      - 0.033
      - 0.16
      - 76.4
-     - 48.3
-     - 4.48
+     - 47.9
+     - 4.27
    * - fs_1v32_m40c
      - 1.14
      - 0.021
      - 0.01
-     - 74.0
+     - 73.8
      - 52.5
      - 3.28
    * - fs_1v32_105c
      - 0.92
      - 0.024
      - 0.01
-     - 75.4
-     - 49.3
-     - 3.89
+     - 75.3
+     - 48.9
+     - 3.70
    * - ss_1v08_m40c_bcs
      - 2.66
      - 0.014
      - 0.66
-     - 73.9
-     - 51.1
-     - 3.36
+     - 74.0
+     - 50.7
+     - 3.48
    * - ff_1v32_105c_wcs
      - 0.77
      - 0.017
      - 0.01
-     - 76.5
-     - 48.5
-     - 4.29
+     - 76.3
+     - 48.1
+     - 4.07
 
 The sine bench, at about 25 CPU minutes a run on the extracted DAC, was not
 run at the crossings, and stands in the pending list. The LSB reset error

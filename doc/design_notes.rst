@@ -99,6 +99,18 @@ tap by 350 ns, and the sine bench at ss_cold gives 3.06 mV and 9.48 bits
 a phase margin of 74.1 to 77.3 degrees and a loop gain of 46.7 to 49.5 dB at
 the four corners.
 
+**The shorter mirror cost the VCM loop its gain margin.** With the class A
+sink at L = 4 um, its output conductance set the second-stage gain, and the
+loop gain fell to 45.9 dB at ff_1v08_105c against the 46 dB budget
+(crossings run of the vcm deck, schematic). The first cure, 16 um / 8 um,
+lifted the gain by 0.7 dB but its threshold, lower on the longer channel,
+carried more than twice the bias current, and the drive's current density no
+longer matched, so the DC error grew to -3.2 mV at ss_1v08_m40c. The sink is
+now 14 um / 8 um: the same crossings run gives 47.3 to 52.7 dB, a DC error of
+-1.67 to 0.00 mV and a phase margin of at least 71.9 degrees, and its gate
+adds about 0.5 pF to the bias node, with a start-up of at most 0.34 us
+(vcm deck, schematic).
+
 **Vrefp drove 56 mA into an unpowered supply.** The reference PMOS had their
 n-wells on vdd, so with vrefp up first their junctions conducted. The
 reference stack now sits in its own n-well on vrefp. The sequencing deck

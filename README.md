@@ -14,7 +14,7 @@ clk, rst_n, tm[1:0], ctrim[4:0], btrim[2:0] -- sar_logic -- smp, lrst, shrt, ccl
 
 ## Results
 
-The DAC halves are drawn (see below) and every converter bench simulates their extraction. The converter and block figures below come from the signoff run of a clean-clone CI run on commit 39d961c, which has the VCM buffer with the shorter bias mirror and the input switches on their shunt supply. The settling row comes from `signoff sim signoff/dac_half.toml dac_settling` on the balanced layout, and the schematic ENOB row from an earlier input switch and VCM buffer. Each figure says whether it is schematic or extracted. None comes from a model yet.
+The DAC halves are drawn (see below) and every converter bench simulates their extraction. The converter and block figures below come from the signoff run of a clean-clone CI run on commit 39d961c, which has the VCM buffer with the shorter bias mirror and the input switches on their shunt supply. The settling row comes from `signoff sim signoff/dac_half.toml dac_settling` on the balanced layout, the two VCM buffer rows from `signoff sim signoff/arobridgesar.toml vcm` on the buffer with the 14 um / 8 um class A sink, and the schematic ENOB row from an earlier input switch and VCM buffer. Each figure says whether it is schematic or extracted. None comes from a model yet.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|
@@ -32,8 +32,8 @@ The DAC halves are drawn (see below) and every converter bench simulates their e
 | Comparator noise, an estimate from .noise (uV rms) | 175 | 131 | 221 | 217 | at most 250 | comparator_noise |
 | Comparator decision at 0.1 LSB, schematic (ns) | 1.20 | 2.66 | 1.67 | 0.77 | at most 3 at ss_cold | comparator_decision |
 | Comparator trim step, schematic (LSB) | 0.58 | 0.31 | 0.55 | 0.85 | at most 1 | comparator_trim |
-| VCM buffer phase margin, worse DAC load, schematic buffer and DAC (deg) | 74.8 | 76.3 | 77.3 | 74.1 | at least 50 | vcm |
-| VCM buffer loop gain, schematic buffer and DAC (dB) | 49.3 | 49.5 | 47.5 | 46.7 | at least 46 | vcm |
+| VCM buffer phase margin, worse DAC load, schematic buffer and DAC (deg) | 74.8 | 76.5 | 77.3 | 74.0 | at least 50 | vcm |
+| VCM buffer loop gain, schematic buffer and DAC (dB) | 51.0 | 50.7 | 49.0 | 48.1 | at least 46 | vcm |
 
 The schematic ENOB row ran on an earlier input switch and VCM buffer, so it does not compare directly with the extracted row. The wiring of the top plate and the LSB node still couples slightly unevenly to the bottom plates of the groups. `make layout` prints each group's weight error, at most 0.074 LSB (the 4C group) against a budget of 0.25 LSB. A femtofarad from a bottom plate to the top plate is worth 16/24.6 LSB and one to the LSB node 1/24.6 LSB. The LSB dummy switches only in the bridge test, so it is judged against the share of the converting LSB groups.
 
