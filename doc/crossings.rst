@@ -11,9 +11,9 @@ apart, the passive corner.
 
 The table comes from ``python3 -m sartools.crossings BENCH`` runs of this work
 on the schematic comparator and VCM buffer and on the extracted DAC halves
-(dac_settling ran with the drawn block's configuration). The VCM columns come
-from a run on the buffer whose class A sink is 14 um / 8 um, twice the length
-of its bias device. Every run started from its supply ramp without ngspice's
+(dac_settling through the converter's configuration, which extracts dac_half). The VCM columns come
+from a run on commit 11ebe09, whose class A sink is 14 um / 8 um, twice the
+length of its bias device. Every run started from its supply ramp without ngspice's
 transient fallback, and no block of this table stopped working or missed a
 budget at any crossing. The VCM buffer's DC error in that run lies between
 -1.67 and 0.00 mV, worst at ss_1v08_m40c_bcs.
@@ -38,63 +38,63 @@ budget at any crossing. The VCM buffer's DC error in that run lies between
    * - tt_1v08_105c
      - 1.16
      - 0.032
-     - 0.32
+     - 0.28
      - 76.1
      - 48.5
      - 4.31
    * - tt_1v32_m40c
      - 1.37
      - 0.020
-     - 0.01
+     - 0.02
      - 73.8
      - 52.5
      - 3.32
    * - tt_1v32_105c
      - 1.00
-     - 0.027
-     - 0.01
+     - 0.026
+     - 0.03
      - 75.2
      - 49.5
      - 3.78
    * - ss_1v08_m40c
      - 2.66
-     - 0.006
-     - 2.01
+     - 0.010
+     - 1.67
      - 76.5
      - 50.7
      - 4.58
    * - ss_1v08_105c
      - 1.67
-     - 0.016
-     - 2.43
+     - 0.018
+     - 2.10
      - 77.3
      - 49.0
      - 5.29
    * - ss_1v32_m40c
      - 2.40
-     - 0.019
-     - 0.01
+     - 0.018
+     - 0.02
      - 75.5
      - 52.0
      - 4.02
    * - ss_1v32_105c
      - 1.39
-     - 0.032
-     - 0.02
+     - 0.031
+     - 0.03
      - 76.3
      - 50.2
      - 4.62
    * - ff_1v08_m40c
      - 1.04
      - 0.023
-     - 0.02
+     - 0.03
      - 73.0
      - 51.5
      - 2.97
    * - ff_1v08_105c
      - 0.86
      - 0.028
-     - 0.04
+     - 0.05
      - 75.0
      - 47.3
      - 3.34
@@ -107,88 +107,87 @@ budget at any crossing. The VCM buffer's DC error in that run lies between
      - 2.62
    * - ff_1v32_105c
      - 0.77
-     - 0.018
-     - 0.02
+     - 0.017
+     - 0.03
      - 74.0
      - 48.1
      - 2.95
    * - sf_1v08_m40c
      - 1.89
-     - 0.017
-     - 0.12
+     - 0.019
+     - 0.23
      - 74.9
      - 51.1
      - 3.79
    * - sf_1v08_105c
      - 1.26
-     - 0.028
-     - 0.70
+     - 0.029
+     - 0.60
      - 75.9
      - 49.0
      - 4.35
    * - sf_1v32_m40c
      - 1.72
-     - 0.019
+     - 0.018
      - 0.02
      - 73.8
      - 52.4
      - 3.36
    * - sf_1v32_105c
      - 1.11
-     - 0.029
-     - 0.02
+     - 0.028
+     - 0.03
      - 75.0
      - 50.1
      - 3.85
    * - fs_1v08_m40c
      - 1.35
-     - 0.024
-     - 0.03
+     - 0.023
+     - 0.04
      - 75.0
      - 51.2
      - 3.77
    * - fs_1v08_105c
      - 1.10
      - 0.033
-     - 0.16
+     - 0.14
      - 76.4
      - 47.9
      - 4.27
    * - fs_1v32_m40c
      - 1.14
-     - 0.021
-     - 0.01
+     - 0.020
+     - 0.02
      - 73.8
      - 52.5
      - 3.28
    * - fs_1v32_105c
      - 0.92
-     - 0.024
-     - 0.01
+     - 0.022
+     - 0.03
      - 75.3
      - 48.9
      - 3.70
    * - ss_1v08_m40c_bcs
      - 2.66
-     - 0.014
-     - 0.66
+     - 0.017
+     - 0.54
      - 74.0
      - 50.7
      - 3.48
    * - ff_1v32_105c_wcs
      - 0.77
-     - 0.017
-     - 0.01
+     - 0.016
+     - 0.02
      - 76.3
      - 48.1
      - 4.07
 
-The sine bench, at about 25 CPU minutes a run on the extracted DAC, was not
-run at the crossings, and stands in the pending list. The LSB reset error
-reaches 2.0 to 2.4 mV at ss and 1.08 V, where the reset switch has the least
-gate drive. It has no budget of its own, and its effect on the codes is
-covered only where the sine bench runs. The DAC settling column ran on the
-layout before the group weights were balanced.
+The LSB reset error reaches 1.7 to 2.1 mV at ss and 1.08 V, where the reset
+switch has the least gate drive. It has no budget of its own; its effect on
+the codes shows in the sine bench below. The DAC settling and LSB reset
+columns come from a run on commit 11ebe09, on the layout with balanced group
+weights.
 
 Input switch
 ------------
