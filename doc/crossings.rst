@@ -518,3 +518,173 @@ the settling time reads 0.
      - 1.214
      - 149
      - 27.7
+
+Sine bench
+----------
+
+The sine bench ran once at the 22 crossings on commit 11ebe09, with the
+extracted DAC halves and the schematic input switches, switch supply,
+comparator and VCM buffer, through ``python3 -m sartools.crossings sine`` with
+six runs at a time on the eight cores. Every run that finished meets the
+ENOB limit of 8.5 bits and the VCM limit of 10 mV. The power column is the
+whole converter with the reference; the 200 uW limit holds at tt alone. The
+CPU column is ngspice's share while six runs shared the machine.
+
+The run at ss_1v32_m40c stopped at 2.494 us of 6.93 us with "timestep too
+small", named at the inner diode of the P-side input switch's isolated well,
+during a conversion just after an LSB step of the DAC. It is the second
+stop of this crossing (the first, on commit 168bc7c, at 6.68 us during a
+hold). The same deck, as signoff wrote it, with only
+its largest time step set to 100 ps, ran to the end by hand (ngspice alone,
+then the bench's own measurement on its table): 9.21 bits, SFDR 61.1 dB,
+98.4 uW, VCM 3.61 mV from its mean, 2100 s of analysis time. That figure
+comes from outside the bench's settings, so the crossing stands in the
+pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ENOB (bits, at least 8.5)
+     - SFDR (dB)
+     - Power (uW)
+     - VCM at the sampling instants (mV from its mean, at most 10)
+     - CPU time (s)
+   * - tt_1v08_m40c
+     - 9.20
+     - 61.9
+     - 65.2
+     - 1.49
+     - 1164
+   * - tt_1v08_105c
+     - 9.38
+     - 63.3
+     - 70.2
+     - 3.73
+     - 1059
+   * - tt_1v32_m40c
+     - 9.46
+     - 65.9
+     - 104.2
+     - 3.43
+     - 1219
+   * - tt_1v32_105c
+     - 9.40
+     - 61.7
+     - 110.5
+     - 3.99
+     - 1167
+   * - ss_1v08_m40c
+     - 9.33
+     - 64.0
+     - 62.4
+     - 2.82
+     - 1170
+   * - ss_1v08_105c
+     - 9.40
+     - 65.2
+     - 66.7
+     - 4.50
+     - 1105
+   * - ss_1v32_m40c
+     - stopped
+     - none
+     - none
+     - none
+     - none
+   * - ss_1v32_m40c, 100 ps largest step
+     - 9.21
+     - 61.1
+     - 98.4
+     - 3.61
+     - 2100
+   * - ss_1v32_105c
+     - 9.70
+     - 65.2
+     - 103.4
+     - 5.37
+     - 1353
+   * - ff_1v08_m40c
+     - 9.57
+     - 61.6
+     - 68.7
+     - 1.46
+     - 1312
+   * - ff_1v08_105c
+     - 9.14
+     - 59.4
+     - 75.9
+     - 2.99
+     - 1247
+   * - ff_1v32_m40c
+     - 9.19
+     - 62.7
+     - 111.5
+     - 3.40
+     - 1425
+   * - ff_1v32_105c
+     - 9.21
+     - 62.8
+     - 119.8
+     - 2.67
+     - 1324
+   * - sf_1v08_m40c
+     - 9.35
+     - 66.2
+     - 64.4
+     - 1.69
+     - 1396
+   * - sf_1v08_105c
+     - 9.32
+     - 62.9
+     - 69.4
+     - 3.89
+     - 1158
+   * - sf_1v32_m40c
+     - 9.43
+     - 65.8
+     - 103.2
+     - 3.32
+     - 1348
+   * - sf_1v32_105c
+     - 9.50
+     - 64.4
+     - 109.4
+     - 4.63
+     - 1305
+   * - fs_1v08_m40c
+     - 9.64
+     - 67.4
+     - 65.9
+     - 1.33
+     - 1251
+   * - fs_1v08_105c
+     - 9.34
+     - 63.9
+     - 71.0
+     - 3.63
+     - 1151
+   * - fs_1v32_m40c
+     - 9.26
+     - 62.9
+     - 105.2
+     - 3.47
+     - 1395
+   * - fs_1v32_105c
+     - 9.49
+     - 63.8
+     - 111.6
+     - 3.41
+     - 1480
+   * - ss_1v08_m40c_bcs
+     - 9.32
+     - 63.2
+     - 64.8
+     - 1.86
+     - 1522
+   * - ff_1v32_105c_wcs
+     - 9.34
+     - 65.0
+     - 110.2
+     - 6.57
+     - 1493

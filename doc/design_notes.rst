@@ -227,15 +227,22 @@ gate is held by 210 fF in series with 95 kohm to ground, which gives 57.7 to
 switches take 12.8 uW at tt and 36.6 uW at ff_hot, where the shunt carries
 most of the 10 kohm current (switch_supply deck, schematic).
 
-**A sine run at ss, 1.32 V, -40 C stopped near its end.** With the switches
-on their shunt supply, the sine bench at that crossing stopped at 6.68 us of
-6.93 us with "timestep too small" at the inner diode of the P-side switch's
-isolated well, during the hold at the end of a conversion. The other sine
-crossings ran to the end. The cause has not been found. At the same crossing
-the bootstrap deck puts the capacitor bottom, the isolated p-well, up to
-43 mV above the switch rail, the deep n-well, so the well diode comes to the
-edge of conduction, where the kit's model has no series resistance. The
-crossing stands in the pending list.
+**A sine run at ss, 1.32 V, -40 C stops with timestep too small.** With the
+switches on their shunt supply, the sine bench at that crossing stopped at
+6.68 us of 6.93 us with "timestep too small" at the inner diode of the P-side
+switch's isolated well, during the hold at the end of a conversion. On commit
+11ebe09, with the longer VCM sink, it stopped at 2.494 us, during a
+conversion just after an LSB step, named at the same diode, while the other
+21 crossings ran to the end. A rerun of the deck up to 2.6 us, saving the
+switch's nodes, showed nothing near the diode's edge: the capacitor bottom,
+the isolated p-well, sat within 0.2 mV of ground and the rail at 1.151 V, so
+the diode was reverse biased by 1.15 V. The same deck with its largest step
+set to 100 ps passed that point and ran to the end, 9.21 bits and VCM
+3.61 mV from its mean, so the stop comes from ngspice's step control rather
+than from a state of the circuit. The bench keeps ngspice's default step,
+because the smaller one took 2100 s there against 1300 to 1500 s at the
+neighbouring crossings. The crossing stands in the
+pending list.
 
 **The shunt supply's deck needed leaks on the top plates.** With both
 switches holding, their top plates float at DC, and the operating point

@@ -170,8 +170,9 @@ extracted. Open means that the covering run is part of later work.
      - Every deck of the CI run starts from its ramp. The converter decks
        start with uic because the unpowered operating point still failed at
        ss_cold. The block decks and the sine bench ran at the 22 crossings.
-       The sine run at ss, 1.32 V, -40 C stopped with "timestep too small"
-       at 6.68 us, at a well diode of the input switch (listed as pending).
+       The sine run at ss, 1.32 V, -40 C stops with "timestep too small" (at
+       6.68 us, then at 2.494 us on commit 11ebe09); with a 100 ps largest
+       step its deck runs to the end (listed as pending).
    * - F5
      - The trim range was shown at typical process only.
      - medium
