@@ -53,7 +53,10 @@ xadc vinp vinn smp lrst shrt cclk
 + outp outn vrefp ibias vdd 0 adc
 
 .options method=gear reltol=1e-3
-.tran 1n 1.932u uic
+* The largest step is held at 100 ps, as in the converter decks of the
+* command benches: with ngspice's own step control this deck stopped with
+* "timestep too small" at an input switch's isolated well during the ramp.
+.tran 1n 1.932u 0 100p uic
 
 .control
 save v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)

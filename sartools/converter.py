@@ -21,6 +21,19 @@ FIRST_START = FIRST_EDGE + (int((RESET_RELEASE - FIRST_EDGE) / PERIOD) + 1) * PE
 
 DATA_BITS = [f"d{bit}" for bit in range(9, -1, -1)]
 
+# With ngspice's own step control the converter decks stopped with "timestep
+# too small" at the isolated well of an input switch: during the supply ramp
+# (zero at ss_cold, trim at one seed), during a conversion (sine at ss, 1.32 V,
+# -40 C) and in a mismatch sample. Each ran to the end with the largest step
+# held at 100 ps. The trim and zero decks hold it; the sine deck keeps
+# ngspice's own, because the held step takes it from about 1300 to 2100 s.
+LARGEST_STEP = "100p"
+
+
+def transient(stop):
+    """The transient line of a converter deck, from the unpowered state."""
+    return f".tran 1n {stop} 0 {LARGEST_STEP} uic"
+
 
 def conversion_start(index):
     return FIRST_START + index * CONVERSION

@@ -97,7 +97,7 @@ class Tester:
 def trim_deck(corner):
     dc = f"dc {COMMON_MODE}"
     lines = converter.converter_lines(corner, dc, dc, ctrim=START_CODE, btrim=3)
-    lines += [".tran 1n 20u uic", ".end"]
+    lines += [converter.transient("20u"), ".end"]
     return lines
 
 
