@@ -244,6 +244,19 @@ because the smaller one took 2100 s there against 1300 to 1500 s at the
 neighbouring crossings. The crossing stands in the
 pending list.
 
+**Two converter decks stopped during the supply ramp.** The clean-clone CI
+run on commit f9a0cdf, the first with the 14 um / 8 um VCM sink, lost two
+figures to "timestep too small" at the isolated well of the P-side input
+switch: the zero deck at ss_cold at 93 ns, on the well's reverse-leakage
+diode, and the trim search at seed 9 at 56 ns, on its inner diode. Both
+stops repeat when their decks are rerun alone. The zero deck at ss_cold with
+its largest step held at 100 ps passed that point, as did the sine deck at
+ss, 1.32 V, -40 C and a mismatch sample of an earlier switch. The zero and
+trim decks now hold the largest step at 100 ps, which costs them CPU time
+(see the CPU table of the README). The sine deck keeps ngspice's own step, because
+it ran at every corner and seed of that CI run, and the held step takes it
+from about 1300 to 2100 s.
+
 **The shunt supply's deck needed leaks on the top plates.** With both
 switches holding, their top plates float at DC, and the operating point
 failed at -40 C on the well diode of the isolation. 1 Gohm from each top

@@ -204,7 +204,8 @@ extracted. Open means that the covering run is part of later work.
        only 8% of the iterations, because most of the time goes into the
        transistor model.
      - CPU times, time points and iterations in the README. The sine bench
-       stays over budget and is listed as pending.
+       (1216 to 1338 s) and the CI run (54 minutes of wall time on commit
+       97b0629) stay over budget and are listed as pending.
    * - F9
      - The covered-by cells of R1 and R10 were garbled.
      - low

@@ -14,20 +14,20 @@ clk, rst_n, tm[1:0], ctrim[4:0], btrim[2:0] -- sar_logic -- smp, lrst, shrt, ccl
 
 ## Results
 
-The DAC halves are drawn (see below) and every converter bench simulates their extraction. The converter and block figures below come from the signoff run of a clean-clone CI run on commit 39d961c, which has the VCM buffer with the shorter bias mirror and the input switches on their shunt supply. The settling row comes from `signoff sim signoff/dac_half.toml dac_settling` on the balanced layout, the two VCM buffer rows from `signoff sim signoff/arobridgesar.toml vcm` on the buffer with the 14 um / 8 um class A sink, and the schematic ENOB row from an earlier input switch and VCM buffer. Each figure says whether it is schematic or extracted. None comes from a model yet.
+The DAC halves are drawn (see below) and every converter bench simulates their extraction. The converter and block figures below come from the signoff runs of a clean-clone CI run on commit 97b0629 (the settling row from its sign-off of dac_half, the others from that of the converter), and the schematic ENOB row from an earlier input switch and VCM buffer. Each figure says whether it is schematic or extracted. None comes from a model yet.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|
 | Sine-fit ENOB, schematic DAC, earlier input switch and VCM buffer (bits) | 9.50 | | 9.49 | 9.47 | at least 8.5 | sine, `make sim` |
-| Sine-fit ENOB, extracted DAC (bits) | 9.57 | 9.33 | 9.15 | 9.21 | at least 8.5 | sine |
+| Sine-fit ENOB, extracted DAC (bits) | 9.57 | 9.33 | 9.40 | 9.21 | at least 8.5 | sine |
 | Sine-fit ENOB, extracted DAC, 4 mismatch seeds at tt (bits) | 9.20 to 9.41 | | | | at least 8.5 | sine |
-| Power, extracted DAC (uW) | 81.9 | 61.9 | 66.7 | 120.1 | at most 200 at tt | sine |
-| VCM at the sampling instants, extracted DAC (mV from its mean) | 2.46 | 3.07 | 4.51 | 2.38 | at most 10 | sine |
+| Power, extracted DAC (uW) | 81.9 | 62.4 | 66.7 | 119.8 | at most 200 at tt | sine |
+| VCM at the sampling instants, extracted DAC (mV from its mean) | 2.51 | 2.82 | 4.50 | 2.67 | at most 10 | sine |
 | Offset-mode code against zero input, extracted DAC (LSB) | 0 | 0 | 0.5 | 0 | at most 1 | zero |
-| Comparator offset after trim, 20 seeds, extracted DAC (mV) | 1.16 at most, from -4.03 to 9.16 before | | | | at most 1.95 at tt | trim |
-| DAC settling 6 ns after the 16C step, two extracted halves (LSB) | 0.027 | 0.0095 | 0.019 | 0.018 | at most 0.25 | dac_settling |
+| Comparator offset after trim, 20 seeds, extracted DAC (mV) | 1.28 at most, from -4.03 to 9.16 before | | | | at most 1.95 at tt | trim |
+| DAC settling 6 ns after the 16C step, two extracted halves (LSB) | 0.026 | 0.0097 | 0.018 | 0.017 | at most 0.25 | dac_settling |
 | Input switch, worst voltage between two terminals, schematic (V) | 1.260 | 1.175 | 1.155 | 1.221 | at most 1.32 | bootstrap_switch |
-| Input switch on-resistance, schematic (ohm) | 148 | 190 | 223 | 171 | at most 300 at ss_cold | bootstrap_switch |
+| Input switch on-resistance, schematic (ohm) | 161 | 190 | 223 | 180 | at most 300 at ss_cold | bootstrap_switch |
 | Switch supply phase margin, both switches on the rail, schematic (deg) | 66.6 | 57.7 | 78.2 | 68.5 | at least 50 | switch_supply |
 | Comparator noise, an estimate from .noise (uV rms) | 175 | 131 | 221 | 217 | at most 250 | comparator_noise |
 | Comparator decision at 0.1 LSB, schematic (ns) | 1.20 | 2.66 | 1.67 | 0.77 | at most 3 at ss_cold | comparator_decision |
@@ -49,7 +49,7 @@ Every unit capacitor of `dac_half` gets its own mismatch draw. A seeded run of t
 
 Hold rst_n low for at least 1 us after VDD and Vrefp are within their ranges. In reset the sequencer keeps smp low, so the input switches hold while their supply settles. With a 1.32 V supply that rail overshoots its set point by up to 0.12 V for about 200 ns after the ramp, and a sampling edge in that time would put up to 1.35 V across a switch device (switch_supply deck, schematic, and the review's runs in the design review table, W1).
 
-The reference switches sit in n-wells on Vrefp, so the supplies can come up in either order. With Vrefp up and VDD at 0 V the macro draws only the dividers' 4.6 to 5.7 uA from Vrefp, and at most 18 uA at the edge (sequencing deck, schematic, four corners, before the switch supply was added). With VDD up and Vrefp still at 0 V, the switch supply takes its rail down to about 0.55 V and draws about 80 uA until Vrefp comes up (review run W2, schematic, on the first set point of 1.2 V).
+The reference switches sit in n-wells on Vrefp, so the supplies can come up in either order. With Vrefp up and VDD at 0 V the macro draws only the dividers' 4.6 to 5.7 uA from Vrefp, and at most 26 uA at the edge (sequencing deck, schematic, four corners, in the clean-clone CI run on commit 97b0629). With VDD up and Vrefp still at 0 V, the switch supply takes its rail down to about 0.55 V and draws about 80 uA until Vrefp comes up (review run W2, schematic, on the first set point of 1.2 V).
 
 ## Layout
 
@@ -125,12 +125,12 @@ Each figure is the CPU time of one run on one thread, from `signoff sim` and `ma
 | Bench | CPU time a run | Runs in CI |
 |---|---|---|
 | sine, schematic DAC | 890 to 995 s | |
-| sine, extracted DAC | 1520 to 1730 s in the clean-clone CI run on 39d961c, which shared the machine with the crossing runs | 4 corners and 4 seeds |
-| trim | 165 to 400 s | 20 seeds at tt |
-| zero | about 180 s | 4 corners |
+| sine, extracted DAC | 1216 to 1338 s in the clean-clone CI run on 97b0629 | 4 corners and 4 seeds |
+| trim, largest step 100 ps | 434 to 575 s in the same run | 20 seeds at tt |
+| zero, largest step 100 ps | not printed by the deck; about 180 s before the step was held | 4 corners |
 | dac_settling, extracted | 49 to 64 s | 4 corners in each configuration |
 | vcm, sequencing | about 60 s | 4 corners |
 | bootstrap_switch | about 200 s | 4 corners |
 | switch_supply | 30 to 50 s | 4 corners |
 
-The sine bench misses the 6-minute budget of the plan, and stands in `signoff/pending` with the four settings that were tried. The clean-clone CI run on 39d961c took 116 minutes of wall time and 442 CPU minutes while the crossing runs shared the eight cores.
+The sine bench misses the 6-minute budget of the plan, and stands in `signoff/pending` with the four settings that were tried. The clean-clone CI run on 97b0629 took 54 minutes of wall time on the eight cores, against the plan's 30 minutes; that miss stands in `signoff/pending` as well.
