@@ -248,9 +248,10 @@ pending list.
 run on commit f9a0cdf, the first with the 14 um / 8 um VCM sink, lost two
 figures to "timestep too small" at the isolated well of the P-side input
 switch: the zero deck at ss_cold at 93 ns, on the well's reverse-leakage
-diode, and the trim search at seed 9 at 56 ns, on its inner diode. Both
-stops repeat when their decks are rerun alone. The zero deck at ss_cold with
-its largest step held at 100 ps passed that point, as did the sine deck at
+diode, and the trim search at seed 9 at 56 ns, on its inner diode. The zero
+stop repeats when its deck is rerun alone; the trim stop was not rerun with
+ngspice's own step. With the largest step held at 100 ps the zero deck at
+ss_cold and the trim search at seed 9 ran to the end, as did the sine deck at
 ss, 1.32 V, -40 C and a mismatch sample of an earlier switch. The zero and
 trim decks now hold the largest step at 100 ps, which costs them CPU time
 (see the CPU table of the README). The sine deck keeps ngspice's own step, because
