@@ -53,9 +53,9 @@ xadc vinp vinn smp lrst shrt cclk
 + outp outn vrefp ibias vdd 0 adc
 
 .options method=gear reltol=1e-3
-* The largest step is held at 100 ps, as in the converter decks of the
-* command benches: with ngspice's own step control this deck stopped with
-* "timestep too small" at an input switch's isolated well during the ramp.
+* The largest step is held at 100 ps, as in the trim bench's deck: with
+* ngspice's own step control this deck stopped at ss_cold with "timestep too
+* small" at an input switch's isolated well during the ramp.
 .tran 1n 1.932u 0 100p uic
 
 .control

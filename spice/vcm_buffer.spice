@@ -6,9 +6,9 @@
 * The 2 uA bias charges the gates of all three devices. With L=8u they held
 * 6.7 pF, and VCM still lagged its tap 450 ns after a 100 ns supply ramp at
 * ss_cold. L=4u quarters that.
-xbias ibias ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; takes the 2 uA bias, L=4u keeps the bias node near 1.7 pF
+xbias ibias ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; takes the 2 uA bias, L=4u keeps the bias node near 2.3 pF (estimate from the gate areas, with the 8u sink)
 xtail tail ibias vss vss sg13_lv_nmos w=48u l=4u ng=12 as=10.08p ad=9.12p ps=61.04u pd=52.56u ; 12x, 60 mV over Vdsat at ss_cold
-xsink out ibias vss vss sg13_lv_nmos w=14u l=8u ng=4 as=3.01p ad=3.01p ps=19.72u pd=19.72u ; 2x at twice the length of xbias, halves the gds that sets the loop gain
+xsink out ibias vss vss sg13_lv_nmos w=14u l=8u ng=4 as=3.01p ad=3.01p ps=19.72u pd=19.72u ; L=8u lowers the gds that sets the loop gain; W=14u, not 16u, because the longer channel's lower threshold drew more current and gave -3.2 mV DC error
 
 * compare inp with the output
 * The pair is kept narrow, because a wider pair couples more of the tail swing

@@ -14,11 +14,10 @@ clk, rst_n, tm[1:0], ctrim[4:0], btrim[2:0] -- sar_logic -- smp, lrst, shrt, ccl
 
 ## Results
 
-The DAC halves are drawn (see below) and every converter bench simulates their extraction. The converter and block figures below come from the signoff runs of a clean-clone CI run on commit 97b0629 (the settling row from its sign-off of dac_half, the others from that of the converter), and the schematic ENOB row from an earlier input switch and VCM buffer. Each figure says whether it is schematic or extracted. None comes from a model yet.
+The DAC halves are drawn (see below) and every converter bench simulates their extraction. The converter and block figures below come from the signoff runs of a clean-clone CI run on commit 97b0629 (the settling row from its sign-off of dac_half, the others from that of the converter). Each figure says whether it is schematic or extracted. None comes from a model yet.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|
-| Sine-fit ENOB, schematic DAC, earlier input switch and VCM buffer (bits) | 9.50 | | 9.49 | 9.47 | at least 8.5 | sine, `make sim` |
 | Sine-fit ENOB, extracted DAC (bits) | 9.57 | 9.33 | 9.40 | 9.21 | at least 8.5 | sine |
 | Sine-fit ENOB, extracted DAC, 4 mismatch seeds at tt (bits) | 9.20 to 9.41 | | | | at least 8.5 | sine |
 | Power, extracted DAC (uW) | 81.9 | 62.4 | 66.7 | 119.8 | at most 200 at tt | sine |
@@ -35,15 +34,15 @@ The DAC halves are drawn (see below) and every converter bench simulates their e
 | VCM buffer phase margin, worse DAC load, schematic buffer and DAC (deg) | 74.8 | 76.5 | 77.3 | 74.0 | at least 50 | vcm |
 | VCM buffer loop gain, schematic buffer and DAC (dB) | 51.0 | 50.7 | 49.0 | 48.1 | at least 46 | vcm |
 
-The schematic ENOB row ran on an earlier input switch and VCM buffer, so it does not compare directly with the extracted row. The wiring of the top plate and the LSB node still couples slightly unevenly to the bottom plates of the groups. `make layout` prints each group's weight error, at most 0.074 LSB (the 4C group) against a budget of 0.25 LSB. A femtofarad from a bottom plate to the top plate is worth 16/24.6 LSB and one to the LSB node 1/24.6 LSB. The LSB dummy switches only in the bridge test, so it is judged against the share of the converting LSB groups.
+The wiring of the top plate and the LSB node still couples slightly unevenly to the bottom plates of the groups. `make layout` prints each group's weight error, at most 0.074 LSB (the 4C group) against a budget of 0.25 LSB. A femtofarad from a bottom plate to the top plate is worth 16/24.6 LSB and one to the LSB node 1/24.6 LSB. The LSB dummy switches only in the bridge test, so it is judged against the share of the converting LSB groups.
 
 The input switches run from a rail that the switch_supply block holds at 1.14 times Vrefp, so the switch logic sees at most 1.27 V between any two terminals at every crossing of the ranges (see the crossing table). At a 1.08 V supply the rail sits about 30 mV below VDD. At ff_hot the shunt carries most of the 10 kohm feed current, which is why the power there rose from 101 to 120 uW.
 
 At the 22 crossings of the specification's process, supply and temperature ranges (`make crossings`, outside CI, on commit 11ebe09, extracted DAC), the sine bench gives 9.14 to 9.70 bits and VCM within 1.3 to 6.6 mV of its mean at 21 of them. At ss, 1.32 V, -40 C it stops with "timestep too small"; its deck with a 100 ps largest step, run by hand, gives 9.21 bits, and the crossing stands in `signoff/pending`. The block decks meet their budgets at every crossing; the table is in the Crossings document under doc/.
 
-The trim search on 20 mismatch seeds, with the schematic DAC, gives an offset after trim of at most 0.97 mV at ss and at most 1.22 mV at ff, both at 1.2 V and 27 C, where the tester trims (`make trim-sweep`, against 1.95 mV). Seed 7 at tt trims from 1.53 mV to 0.28 mV with code 14.
+The trim search on 20 mismatch seeds, with the schematic DAC, in `make trim-sweep` and `make trim` runs recorded with commit 55a312f (before the switch supply, the longer VCM sink and the held time step; not rerun since), gives an offset after trim of at most 0.97 mV at ss and at most 1.22 mV at ff, both at 1.2 V and 27 C, where the tester trims (`make trim-sweep`, against 1.95 mV). Seed 7 at tt trims from 1.53 mV to 0.28 mV with code 14.
 
-Every unit capacitor of `dac_half` gets its own mismatch draw. A seeded run of the cell moved all 52 capacitor instances, each differently, with a sigma of 0.26% for a unit.
+Every unit capacitor of `dac_half` gets its own mismatch draw. A seeded run of the cell, recorded with commit 55a312f, moved all 52 capacitor instances, each differently, with a sigma of 0.26% for a unit.
 
 ## Power-up
 
@@ -57,6 +56,8 @@ The reference switches sit in n-wells on Vrefp, so the supplies can come up in e
 
 `make layout` draws the P-side `dac_half` with `layout/dac_half.tcl` in Magic from the kit's generators, runs signoff's DRC, LVS and extraction on `signoff/dac_half.toml`, checks LU.b and the wide-metal spacing rules with `sartools/layout_rules.py`, and prints the extracted capacitances against their budgets. The MSB units sit in common centroid around a central group that holds the bridge, the LSB array with its dummy and the bridge trim, inside a ring of dummy units. The spare MSB site is a dummy unit on vss. The switches and their drivers stand in a row below.
 
+The figures below come from `make layout` and the sign-off of dac_half in the clean-clone CI run on commit 97b0629, on the extracted layout.
+
 | Extracted figure | Value | Budget |
 |---|---|---|
 | Top-plate parasitic | 56.2 fF | 94.5 fF (12% of 32C) |
@@ -65,7 +66,7 @@ The reference switches sit in n-wells on Vrefp, so the supplies can come up in e
 | Worst group weight error | 0.074 LSB (4C) | 0.25 LSB |
 | DRC errors (kit's KLayout deck) | 0 | 0 |
 | LVS | match | match |
-| Area | 27,437 um2 | |
+| Area, as signoff reports it | 24,477 um2 | |
 
 ## Running it
 
@@ -124,7 +125,6 @@ Each figure is the CPU time of one run on one thread, from `signoff sim` and `ma
 
 | Bench | CPU time a run | Runs in CI |
 |---|---|---|
-| sine, schematic DAC | 890 to 995 s | |
 | sine, extracted DAC | 1216 to 1338 s in the clean-clone CI run on 97b0629 | 4 corners and 4 seeds |
 | trim, largest step 100 ps | 434 to 575 s in the same run | 20 seeds at tt |
 | zero, largest step 100 ps | not printed by the deck; about 180 s before the step was held | 4 corners |
