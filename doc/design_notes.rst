@@ -103,12 +103,12 @@ the four corners.
 sink at L = 4 um, its output conductance set the second-stage gain, and the
 loop gain fell to 45.9 dB at ff_1v08_105c against the 46 dB budget
 (crossings run of the vcm deck, schematic). The first cure, 16 um / 8 um,
-lifted the gain by 0.7 dB but its threshold, lower on the longer channel,
-carried more than twice the bias current, and the drive's current density no
-longer matched, so the DC error grew to -3.2 mV at ss_1v08_m40c. The sink is
+lifted the gain by 0.7 dB, but its threshold, lower on the longer channel,
+let it carry more current than the drive's density matches (inferred from
+the DC error, the current was not printed), so the DC error grew to -3.2 mV at ss_1v08_m40c. The sink is
 now 14 um / 8 um: the same crossings run gives 47.3 to 52.7 dB, a DC error of
 -1.67 to 0.00 mV and a phase margin of at least 71.9 degrees, and its gate
-adds about 0.5 pF to the bias node, with a start-up of at most 0.34 us
+adds about 0.5 pF to the bias node (an estimate from the gate area), with a start-up of at most 0.34 us
 (vcm deck, schematic).
 
 **Vrefp drove 56 mA into an unpowered supply.** The reference PMOS had their
@@ -238,11 +238,10 @@ switch's nodes, showed nothing near the diode's edge: the capacitor bottom,
 the isolated p-well, sat within 0.2 mV of ground and the rail at 1.151 V, so
 the diode was reverse biased by 1.15 V. The same deck with its largest step
 set to 100 ps passed that point and ran to the end, 9.21 bits and VCM
-3.61 mV from its mean, so the stop comes from ngspice's step control rather
-than from a state of the circuit. The bench keeps ngspice's default step,
+3.61 mV from its mean, which points to ngspice's step control rather than
+to a state of the circuit. The bench keeps ngspice's default step,
 because the smaller one took 2100 s there against 1300 to 1500 s at the
-neighbouring crossings. The crossing stands in the
-pending list.
+neighbouring crossings. The crossing stands in the pending list.
 
 **Two converter decks stopped during the supply ramp.** The clean-clone CI
 run on commit f9a0cdf, the first with the 14 um / 8 um VCM sink, lost two
