@@ -313,3 +313,20 @@ DAC a sine run takes about 21 CPU minutes, and with eight runs and other
 simulations on eight cores the deck's own 30-minute limit on ngspice stopped
 them. The deck runner has no wall-clock limit now, and signoff bounds the sine
 bench at 75 minutes.
+
+Bridge trim
+-----------
+
+**The best bridge code sat between two codes and the fitted line missed it.**
+An AC run of the extracted DAC half at tt (top-plate step of each group per
+volt of Vrefp, at all 8 bridge codes) put the bridge error at -0.35 LSB at
+code 3 and +0.40 LSB at code 4, and the rollover step at +0.49 LSB at code 4
+at ff_hot. The trim steps are uneven (0.48, 0.51, 0.43, 0.75, 0.34, 0.28 and
+0.32 LSB) because a switched-off trim plate floats and couples to the LSB
+plates beside it (2.8 fF from bt0 to the 8C plates, 4.6 fF from bt2 to the 4C
+plates, 4.8 fF between bt1 and bt2), so a least-squares line over the 8
+codes crosses zero at about 3.7 and the tester would pick code 4. The bridge
+went from 4.385 um to 4.35 um square (about 0.35 fF less) in schematic and
+layout. The same AC run then gives -0.08 LSB at code 3 and +0.66 LSB at code
+4, a fitted crossing near 3.1, and a rollover step within 0.07 LSB of ideal
+at code 3 at tt, ss_cold and ff_hot.

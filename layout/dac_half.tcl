@@ -81,7 +81,7 @@ proc make_cap {name side coverage} {
     save $name
 }
 make_cap unit_cap 4 45
-make_cap bridge_cap 4.385 45
+make_cap bridge_cap 4.35 45
 make_cap trim_cap 2.81 50
 
 # transistor cells, measured once drawn
@@ -273,7 +273,7 @@ foreach {row nets} $band_sites {
         set net [lindex $nets $column]
         set cell unit_cap
         set half 2.0
-        if {$net eq "bridge"} { set cell bridge_cap; set half 2.1925 }
+        if {$net eq "bridge"} { set cell bridge_cap; set half 2.175 }
         if {$net eq "bt0"} { set cell trim_cap; set half 1.405 }
         lappend units [list $net [band_x $column] [dict get $rowy $row] $cell $half]
     }
@@ -570,7 +570,7 @@ add_tracks vss [list [list [dict get $rowy R2] 2.0]] [list $ring_west [expr {$ri
 # dummy LSB unit above it. The top via sits as far west and as low as the
 # TopMetal1 enclosure and the Metal5 space allow, away from the 4C plate
 # and from the 8C track at 24.6 um.
-set plate_y -2.4925
+set plate_y -2.475
 pad via4 $bridge_x $plate_y 0.1
 pad m4 $bridge_x $plate_y 0.2
 pad via3 $bridge_x $plate_y 0.1

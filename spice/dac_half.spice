@@ -96,7 +96,11 @@ xcd_1 lsb bd cap_cmim w=4u l=4u
 * The bridge is sized for the middle trim code, (16C + Cp,L + 1.75C)/15, so
 * its bottom-plate parasitic lands on the MSB top plate where it only
 * changes the gain.
-xcb lsb top cap_cmim w=4.385u l=4.385u ; 29.6 fF, 1.2 C
+* The floating trim plates couple to the LSB plates, so the trim steps are
+* uneven (0.75 LSB between codes 3 and 4) and a line fitted over the 8 codes
+* lands about 0.2 code above the best one. The bridge is 0.3 LSB smaller
+* than the middle-code size to put the best code, 3, under the fitted crossing.
+xcb lsb top cap_cmim w=4.35u l=4.35u ; 29.1 fF, 1.18 C
 
 * bridge trim, shunt capacitors on the LSB node
 xct0 lsb bt0 cap_cmim w=2.81u l=2.81u ; 0.5 C, 12.3 fF, lowers the LSB weight by about 0.43 LSB
