@@ -327,6 +327,7 @@ plates beside it (2.8 fF from bt0 to the 8C plates, 4.6 fF from bt2 to the 4C
 plates, 4.8 fF between bt1 and bt2), so a least-squares line over the 8
 codes crosses zero at about 3.7 and the tester would pick code 4. The bridge
 went from 4.385 um to 4.35 um square (about 0.35 fF less) in schematic and
-layout. The same AC run then gives -0.08 LSB at code 3 and +0.66 LSB at code
-4, a fitted crossing near 3.1, and a rollover step within 0.07 LSB of ideal
-at code 3 at tt, ss_cold and ff_hot.
+layout. The same AC run on the new extraction gives -0.08 LSB at code 3 and
++0.66 LSB at code 4 at tt, and a fitted crossing near 3.1. On the earlier
+extraction with only the bridge set to 4.35 um, the rollover step at code 3
+stayed within 0.07 LSB of ideal at tt, ss_cold and ff_hot.
