@@ -109,6 +109,11 @@ echo "pm_deg = $&pm"
 echo "ugf_hz = $&ugf"
 echo "dc_gain_db = $&dc_gain"
 
+* keep the loop response for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata vcm_loop.dat gain_sample margin_sample gain_convert margin_convert
+
 * find the first-stage pole against the unity-gain frequency
 let stage_sample = db(v(xampsample.first)/v(inm_sample))
 let stage_convert = db(v(xampconvert.first)/v(inm_convert))
