@@ -1,7 +1,7 @@
 * Sequencer harness
 
 * The deck defines the d_cosim model sar_sequencer, which loads the compiled
-* sequencer and sets its 0.3 ns output delay, because only the deck knows the
+* sequencer and sets its 0.7 ns output delay, because only the deck knows the
 * project's path.
 .subckt sequencer clk rst_n tm1 tm0 ci4 ci3 ci2 ci1 ci0 bi2 bi1 bi0 cmp
 + smp lrst shrt cclk
@@ -27,8 +27,9 @@ aseq [dcmp dbi2 dbi1 dbi0 dci4 dci3 dci2 dci1 dci0 dtm1 dtm0 drst dclk]
 
 * delay all but the comparator clock to 1.5 ns after the clock edge
 * The sequencer's outputs must reach the DAC within 1.5 ns of the clock edge,
-* so the bench takes that as the delay. The gated comparator clock passes one
-* gate and keeps the 0.3 ns of the sequencer model.
+* so the bench takes that as the delay. The gated comparator clock keeps the
+* 0.7 ns of the sequencer model, the latest that the routed sequencer gives it
+* at the slow corner (0.68 ns, clock tree and load included).
 abuf_up9 qup9 lup9 late
 abuf_up8 qup8 lup8 late
 abuf_up7 qup7 lup7 late
@@ -81,7 +82,7 @@ abuf_ctrim3 qctrim3 lctrim3 late
 abuf_ctrim2 qctrim2 lctrim2 late
 abuf_ctrim1 qctrim1 lctrim1 late
 abuf_ctrim0 qctrim0 lctrim0 late
-.model late d_buffer rise_delay=1.2n fall_delay=1.2n
+.model late d_buffer rise_delay=0.8n fall_delay=0.8n
 
 * drive the analog inputs with 100 ps edges
 aout [lup9 lup8 lup7 lup6 lup5 lup4 lup3 lup2 lup1 lup0

@@ -2,7 +2,7 @@ Offset test mode against zero input
 
 .include spice/adc.spice
 .include benches/sequencer.spice
-.model sar_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_cosim.vvp"] delay=0.3n
+.model sar_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_cosim.vvp"] delay=0.7n
 
 * ramp the supply, reference and bias from 0 V
 vdd vdd_source 0 pwl(0 0 100n {vdd})

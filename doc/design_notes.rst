@@ -20,8 +20,8 @@ assumed. The harness lists now run from the top bit down.
 **Runs were voided by "time reversal" errors.** With the output delays written
 in Verilog, ngspice rejected time steps after an output event that the Icarus
 simulation had already passed, and the shim printed an error for each. The
-wrapper is now free of delays, d_cosim adds 0.3 ns and XSPICE buffers add the
-remaining 1.2 ns to every output but the comparator clock. ngspice can take back
+wrapper is now free of delays, d_cosim adds its own delay and XSPICE buffers
+add the rest of the 1.5 ns to every output but the comparator clock. ngspice can take back
 its own events, so the errors are gone.
 
 Benches

@@ -173,4 +173,4 @@ def sequencer_model(folder=None, root=ROOT):
     path = os.path.relpath(compiled, folder) if folder else str(compiled)
     if path != path.lower():
         raise SimulationError(f"{path} has capitals, which ngspice would lowercase; use a checkout path without them")
-    return f'.model sar_sequencer d_cosim simulation="ivlng" sim_args=["{path}"] delay=0.3n'
+    return f'.model sar_sequencer d_cosim simulation="ivlng" sim_args=["{path}"] delay=0.7n'

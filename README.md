@@ -117,7 +117,7 @@ make check
 | vcm_kick | deck, both DAC halves returning to VCM at the end of a conversion | vcm_sample_error_mv, vcm_return_peak_mv, vcm_convert_error_mv, vcm_rest_drift_mv | outside CI |
 | sequencing | deck, both power-up orders | peak and settled currents from Vrefp and VDD | all |
 
-The sequencer runs inside ngspice through d_cosim and Icarus Verilog. Its outputs reach the analog blocks 1.5 ns after the clock edge and the gated comparator clock 0.3 ns after it, which is the logic delay that the DAC settling window allows. Every converter deck ramps its supply, reference, bias and inputs from 0 V over 100 ns and starts the transient from that unpowered state, and holds the sequencer in reset until 110 ns. Each trim search step is a short frame that pulses the reset, so the offset-mode search and the offset bisection run on first decisions.
+The sequencer runs inside ngspice through d_cosim and Icarus Verilog. Its outputs reach the analog blocks 1.5 ns after the clock edge and the gated comparator clock 0.7 ns after it. The first is the logic delay that the DAC settling window allows, and the second is the latest that the routed sequencer gives the comparator clock at the slow corner. Every converter deck ramps its supply, reference, bias and inputs from 0 V over 100 ns and starts the transient from that unpowered state, and holds the sequencer in reset until 110 ns. Each trim search step is a short frame that pulses the reset, so the offset-mode search and the offset bisection run on first decisions.
 
 ## CPU time
 
