@@ -151,13 +151,19 @@ def read_table(path, columns):
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
-    lines = [line.replace(",", " ").split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    rows = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if path.suffix == ".csv":
+        lines = [[cell.strip() for cell in line] for line in csv.reader(rows)]
+    else:
+        lines = [line.split() for line in rows]
+    if len(lines) < 2:
+        raise DatasheetError(f"{path} holds no data")
     header = lines[0]
     missing = [name for name in columns if name not in header]
     if missing:
         raise DatasheetError(f"{path} has no column {', '.join(missing)}")
     try:
-        data = np.array([[float(word) for word in line] for line in lines[1:]])
+        data = np.array([[float(word) if word else math.nan for word in line] for line in lines[1:]])
     except ValueError:
         raise DatasheetError(f"{path} holds a value that is not a number") from None
     if data.ndim != 2 or data.shape[0] == 0 or data.shape[1] != len(header):
@@ -190,14 +196,14 @@ def plot_all(run, model, plots):
     save(figure, "spectrum_transistors_tt.png")
 
     # model spectrum and linearity at tt
-    spectrum = read_table(Path(model, "spectrum.txt"), ["bin", "dbfs"])
+    spectrum = read_table(Path(model, "spectrum.csv"), ["bin", "power_dbfs"])
     figure, axis = plt.subplots(figsize=(6, 3))
-    axis.plot(spectrum["bin"], spectrum["dbfs"], linewidth=0.7)
+    axis.plot(spectrum["bin"], spectrum["power_dbfs"], linewidth=0.7)
     axis.set(xlabel="bin (1024 conversions)", ylabel="dBFS", ylim=(-120, 0),
              title="Model with noise, tt")
     save(figure, "spectrum_model_tt.png")
 
-    linearity = read_table(Path(model, "linearity.txt"), ["code", "dnl_lsb", "inl_lsb"])
+    linearity = read_table(Path(model, "dnl_inl.csv"), ["code", "dnl_lsb", "inl_lsb"])
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
     upper.plot(linearity["code"], linearity["dnl_lsb"], linewidth=0.6)
     upper.set(ylabel="DNL (LSB)", title="Model with the extracted DAC weights, committed bridge code, tt")
@@ -250,19 +256,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/arobridgesar", help="folder of a signoff run of the converter")
     parser.add_argument("--drawn", default="build/signoff/dac_half", help="folder of a signoff run of dac_half")
-    parser.add_argument("--model", default="build/model/tt", help="records of make model at tt")
+    parser.add_argument("--model", help="model records at tt (default: the run's model bench at tt)")
     parser.add_argument("--name", required=True, help="the run, as the datasheet names it")
     parser.add_argument("--out", default="doc/datasheet.md")
     parser.add_argument("--plots", default="doc/plots")
     arguments = parser.parse_args(argv)
 
     try:
-        print(f"datasheet from {arguments.run} and {arguments.model}")
+        model_records = arguments.model or Path(arguments.run, "spec", "model", "tt")
+        print(f"datasheet from {arguments.run} and {model_records}")
         figures = row_figures()
         values = read_values(Path(arguments.run, "spec", "values.csv"))
         drawn = read_values(Path(arguments.drawn, "spec", "values.csv"))
         values.update(drawn)
-        plots = plot_all(arguments.run, arguments.model, ROOT / arguments.plots)
+        plots = plot_all(arguments.run, model_records, ROOT / arguments.plots)
         text = fill(TEMPLATE.read_text(), {
             "RUN": arguments.name,
             "PERFORMANCE": performance_table(values, figures),

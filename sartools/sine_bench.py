@@ -7,7 +7,10 @@ from pathlib import Path
 
 from . import converter
 from .deck import ROOT, SimulationError, corner_from_environment, run_ngspice, run_statistics, shim_reversals
+from .model import ModelError, run_model
+from .model_blocks import BlockError, run_blocks
 from .sinefit import RecordError, fit_sine
+from .trim import TrimError, committed_bridge_code
 from .waves import WaveError, mean_power, read_codes, read_table, sampled_deviation
 
 RECORD = 32
@@ -17,12 +20,17 @@ WARM_UP = 2
 INPUT_HZ = CYCLES_IN_RECORD / RECORD / converter.CONVERSION
 PEAK_PER_SIDE = 0.4
 COMMON_MODE = 0.5
+BRIDGE_CODE_FILE = ROOT / "trim" / "bridge_code.txt"
+# codes that differ by more than this between model and transistors are counted
+CODE_TOLERANCE = 1
 
 
-def sine_deck(corner, ctrim, btrim, folder=None):
+def sine_deck(corner, ctrim, btrim, folder=None, reltol=None):
     vinp = f"sin({COMMON_MODE} {PEAK_PER_SIDE} {INPUT_HZ:.8g})"
     vinn = f"sin({COMMON_MODE} {-PEAK_PER_SIDE} {INPUT_HZ:.8g})"
     lines = converter.converter_lines(corner, vinp, vinn, ctrim=ctrim, btrim=btrim, folder=folder)
+    if reltol:
+        lines.append(f".options reltol={reltol:g}")
 
     stop = converter.conversion_start(WARM_UP + RECORD) + 3e-9
     saved = ["v(valid)"] + [f"v({bit})" for bit in converter.DATA_BITS]
@@ -59,13 +67,29 @@ def measure(table, corner):
     return record, fit, power, vcm_error, vcm_mean
 
 
+def model_record(corner, folder, ctrim, btrim):
+    """The model's record of the same sine, noise off, from block runs at this corner.
+
+    The model samples the bench's differential source sine at its own sampling
+    instants, so the sampling error is the switch run's and not the
+    transistor run's.
+    """
+    parameters = run_blocks(corner, folder / "blocks", ctrim=ctrim).model_parameters()
+    sine = {"sine": (2 * PEAK_PER_SIDE, INPUT_HZ, 0.0, 0.0)}
+    codes = run_model(parameters, sine, WARM_UP + RECORD, noise=False, ctrim=ctrim, btrim=btrim,
+                      first_edge=converter.FIRST_EDGE, reset_release=converter.RESET_RELEASE,
+                      period=converter.PERIOD)
+    return codes[WARM_UP:]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--process", default="tt")
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--temp", type=float, default=27.0)
     parser.add_argument("--ctrim", type=int, default=16)
-    parser.add_argument("--btrim", type=int, default=3)
+    parser.add_argument("--btrim", type=int, help="bridge code in place of the committed one")
+    parser.add_argument("--reltol", type=float, help="reltol of the transistor run, for a reference run")
     arguments = parser.parse_args(argv)
 
     corner = corner_from_environment(arguments.process, arguments.vdd, arguments.temp)
@@ -73,8 +97,15 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     print(f"sine bench at {corner.name}: {corner.process}, {corner.vdd:g} V, {corner.temp:g} C, run in {folder}")
 
+    try:
+        btrim = arguments.btrim if arguments.btrim is not None else committed_bridge_code(BRIDGE_CODE_FILE)
+    except TrimError as error:
+        print(f"sine bench failed: {error}", file=sys.stderr)
+        return 1
+    print(f"bridge code {btrim}" + (" given by hand" if arguments.btrim is not None else ", the committed one"))
+
     deck = folder / "sine.sp"
-    deck.write_text(sine_deck(corner, arguments.ctrim, arguments.btrim, folder))
+    deck.write_text(sine_deck(corner, arguments.ctrim, btrim, folder, arguments.reltol))
     try:
         log = run_ngspice(deck, folder)
         table = read_table(folder / "sine.dat")
@@ -85,7 +116,20 @@ def main(argv=None):
 
     # ngspice runs as a child, so its CPU time is the children's share
     cpu = os.times()
-    print("codes: " + " ".join(str(code) for code in record))
+    transistor_cpu = cpu.children_user + cpu.children_system
+    print("codes: " + " ".join(str(code) for code in record), flush=True)
+
+    # run the blocks and the model on the same sine
+    print("model of the same record ...", flush=True)
+    try:
+        model_codes = model_record(corner, folder, arguments.ctrim, btrim)
+        model_fit = fit_sine(model_codes, CYCLES_IN_RECORD)
+    except (SimulationError, BlockError, ModelError, WaveError, RecordError) as error:
+        print(f"sine bench failed in the model: {error}", file=sys.stderr)
+        return 1
+    differing = int(sum(abs(int(a) - int(b)) > CODE_TOLERANCE for a, b in zip(model_codes, record)))
+    print("model codes: " + " ".join(str(code) for code in model_codes))
+    cpu = os.times()
     print(f"enob = {fit['enob']:.4f}")
     print(f"sndr_db = {fit['sinad_db']:.3f}")
     print(f"sfdr_db = {fit['sfdr_db']:.3f}")
@@ -93,7 +137,12 @@ def main(argv=None):
     print(f"vcm_sample_error_mv = {abs(vcm_error) * 1e3:.3f}")
     print(f"vcm_mean_v = {vcm_mean:.4f}")
     print(f"amplitude_lsb = {fit['amplitude']:.3f}")
-    print(f"cpu_s = {cpu.children_user + cpu.children_system:.1f}")
+    print(f"enob_model = {model_fit['enob']:.4f}")
+    print(f"enob_delta_bits = {abs(model_fit['enob'] - fit['enob']):.4f}")
+    print(f"enob_delta_signed_bits = {model_fit['enob'] - fit['enob']:.4f}")
+    print(f"codes_differing = {differing}")
+    print(f"cpu_s = {transistor_cpu:.1f}")
+    print(f"model_cpu_s = {cpu.children_user + cpu.children_system - transistor_cpu:.1f}")
     print(f"cosim_reversals = {shim_reversals(log)}")
     for name, count in run_statistics(log).items():
         print(f"{name} = {count}")

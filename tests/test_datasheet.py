@@ -103,8 +103,8 @@ def test_the_plots_are_drawn_from_a_run_and_model_records(tmp_path):
     loop.write_text(" frequency gain_sample margin_sample gain_convert margin_convert\n"
                     " 1 51 180 51 180\n 1e6 20 120 21 118\n 1e8 -20 60 -19 61\n")
     model.mkdir()
-    (model / "spectrum.txt").write_text("bin dbfs\n1 -110\n2 -2\n3 -100\n")
-    (model / "linearity.txt").write_text("code dnl_lsb inl_lsb\n1 0.1 0.0\n2 -0.2 0.1\n")
+    (model / "spectrum.csv").write_text("# model\nbin,frequency_hz,power_dbfs\n1,1e3,-110\n2,2e3,-2\n3,3e3,-100\n")
+    (model / "dnl_inl.csv").write_text("# model\ncode,transition_v,dnl_lsb,inl_lsb\n0,,,\n1,-0.99,0.1,0.0\n2,-0.98,-0.2,0.1\n")
 
     from sartools.datasheet import plot_all
     written = plot_all(run, model, tmp_path / "plots")
