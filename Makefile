@@ -13,7 +13,7 @@ CONFIG := signoff/arobridgesar.toml
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all rtl sim trim trim-sweep crossings test signoff check layout layout-gds layout-check layout-png model datasheet clean
+.PHONY: all rtl logic sim trim trim-sweep crossings test signoff check layout layout-gds layout-check layout-png model datasheet clean
 
 all: rtl
 
@@ -28,7 +28,19 @@ sim: rtl
 	$(PYTHON) -m sartools.sine_bench --process $(CORNER) --temp $(TEMP) --vdd $(VDD)
 
 trim: rtl
-	$(PYTHON) -m sartools.trim_bench --seed $(SEED)
+	$(PYTHON) -m sartools.trim_bench --seed $(SEED) --bridge
+
+# The committed bridge code comes from the nominal tm = 10 search at tt on the
+# extracted DAC. That bench fails its own row until a code is committed, so its
+# status is ignored here, and the copy fails when the run wrote no candidate.
+BRIDGE_RUN := build/signoff/arobridgesar.sim.bridge/spec/bridge/tt
+.PHONY: bridge-code
+bridge-code: rtl
+	test -f build/layout/dac_half.gds || $(MAKE) layout-gds
+	-signoff sim $(CONFIG) bridge --corner tt 2>&1 | tee build/bridge-code.log
+	mkdir -p trim
+	cp $(BRIDGE_RUN)/bridge_code.txt trim/bridge_code.txt
+	cat trim/bridge_code.txt
 
 # the production trim on slow and fast wafers, outside CI
 trim-sweep: rtl
@@ -41,6 +53,10 @@ crossings: rtl
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# self-checking sequencer testbench around the model, with the reset test
+logic:
+	$(PYTHON) -m sartools.logic_bench
 
 # sign off the drawn block, then the converter on its extraction
 signoff: rtl layout-gds
@@ -57,9 +73,16 @@ layout-check: layout-gds
 
 check: test layout-check signoff
 
-model datasheet:
-	@echo "make $@ is not built yet, see signoff/pending"
-	@exit 1
+# the model's long records at one corner, DAC weights from the extracted half;
+# BTRIM=N stands in for the committed bridge code
+model:
+	@test -f build/extracted/dac_half.spice || (echo "build/extracted/dac_half.spice is missing, run make layout first"; exit 1)
+	$(PYTHON) -m sartools.model_bench --process $(CORNER) --temp $(TEMP) --vdd $(VDD) --dac-netlist build/extracted/dac_half.spice $(if $(BTRIM),--btrim $(BTRIM))
+
+# datasheet from the sign-off run in build/signoff, which RUN_NAME names
+datasheet:
+	@test -n "$(RUN_NAME)" || (echo "name the sign-off run, for example make datasheet RUN_NAME='the sign-off run of commit abc1234'"; exit 1)
+	$(PYTHON) -m sartools.datasheet --name "$(RUN_NAME)"
 
 # drawn DAC half: Magic script, signoff's drawn checks, own rules, capacitance budgets
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -82,3 +105,12 @@ layout-png: layout-gds
 
 clean:
 	rm -rf build
+
+# sequencer on the stock OpenROAD flow, timed at the slow and fast corners
+FLOW_GDS := build/flow/orfs/results/ihp-sg13g2/sar_logic/base/6_final.gds
+.PHONY: flow flow-png
+flow:
+	$(PYTHON) -m sartools.flow_bench
+
+flow-png: flow
+	klayout -zz -r flow/snapshot.py -rd gds=$(FLOW_GDS) -rd png=doc/sequencer_layout.png

@@ -9,7 +9,7 @@ from pathlib import Path
 from . import converter
 from .deck import ROOT, SimulationError, corner_from_environment, shim_reversals, write_spiceinit
 from .ngshared import Session
-from .trim import TrimError, bisect_trip, search_trim
+from .trim import BridgeFit, TrimError, bisect_trip, search_bridge, search_trim
 
 LSB = 2.0 / 1024
 START_CODE = 16
@@ -33,10 +33,12 @@ class Tester:
         self.edge = round((converter.FIRST_START + SETTLE - converter.FIRST_EDGE) / converter.PERIOD)
         self.metastable = 0
 
-    def pins(self, ctrim=None, test_mode=None, differential=None, reset=None):
+    def pins(self, ctrim=None, test_mode=None, differential=None, reset=None, btrim=None):
         commands = []
         if ctrim is not None:
             commands += [f"alter vci{bit} dc={self.vdd * (ctrim >> bit & 1):g}" for bit in range(5)]
+        if btrim is not None:
+            commands += [f"alter vbi{bit} dc={self.vdd * (btrim >> bit & 1):g}" for bit in range(3)]
         if test_mode is not None:
             commands += [f"alter vtm{bit} dc={self.vdd * (test_mode >> bit & 1):g}" for bit in range(2)]
         if differential is not None:
@@ -79,6 +81,32 @@ class Tester:
     def first_decision(self, ctrim, test_mode=0, differential=0.0):
         """The decision of cycle 2, on the sampled input or on the shorted plates."""
         self.frame(2, ctrim=ctrim, test_mode=test_mode, differential=differential)
+        return self.decision()
+
+    def bridge_decisions(self, ctrim, btrim):
+        """The two decisions of a tm = 10 frame, cycle 2 and then cycle 3.
+
+        The frame runs cycles 0 to 3 alone. Its reset is asserted while the
+        last frame still holds clk high and released before the next rising
+        edge, which starts cycle 0, so that no whole cycle is spent in reset.
+        """
+        if not self.session.started:
+            self.session.run_until(self.rising(self.edge) + 0.45 * converter.PERIOD)
+        self.pins(reset=True, ctrim=ctrim, btrim=btrim, test_mode=2)
+        self.session.run_until(self.rising(self.edge) + 0.8 * converter.PERIOD)
+        self.pins(reset=False)
+
+        # read cycle 2, then cycle 3
+        self.edge += 3
+        self.session.run_until(self.rising(self.edge) + 0.45 * converter.PERIOD)
+        plus = self.decision()
+        self.edge += 1
+        self.session.run_until(self.rising(self.edge) + 0.45 * converter.PERIOD)
+        minus = self.decision()
+        return plus, minus
+
+    def decision(self):
+        """The comparator's decision while clk is high in the cycle just reached."""
         level = self.session.last("v(outp)") / self.vdd
         if 0.1 < level < 0.9:
             # An input within the noise of the trip point can leave the latch
@@ -94,6 +122,40 @@ class Tester:
         return converter.FIRST_EDGE + edge * converter.PERIOD
 
 
+def bridge_search(tester):
+    """The tm = 10 flip codes t+ and t- at every bridge code."""
+    def decisions(btrim, ctrim):
+        plus, minus = tester.bridge_decisions(ctrim, btrim)
+        print(f"  btrim {btrim}, ctrim {ctrim:2d}: tm = 10 decisions {int(plus)} {int(minus)}", flush=True)
+        return plus, minus
+
+    flips = search_bridge(decisions)
+    for btrim, (plus, minus) in enumerate(flips):
+        print(f"btrim {btrim}: t+ {plus}, t- {minus}, difference {minus - plus}")
+    return flips
+
+
+def flip_differences(flips):
+    return [minus - plus for plus, minus in flips]
+
+
+def flip_figures(flips):
+    return [f"flip_difference_b{btrim} = {difference}" for btrim, difference in enumerate(flip_differences(flips))]
+
+
+def bridge_figures(fit):
+    """Figure lines of the fitted bridge line, errors in LSB."""
+    return [
+        f"btrim_code = {fit.code}",
+        f"btrim_crossing = {fit.crossing:.4f}",
+        f"bridge_error_before_lsb = {fit.error_before:.4f}",
+        f"bridge_error_after_lsb = {fit.error_after:.4f}",
+        f"bridge_error_before_measured_lsb = {fit.measured_error(fit.centre):.4f}",
+        f"bridge_error_after_measured_lsb = {fit.measured_error(fit.code):.4f}",
+        f"comparator_step_lsb = {fit.comparator_step:.4f}",
+    ]
+
+
 def trim_deck(corner):
     dc = f"dc {COMMON_MODE}"
     lines = converter.converter_lines(corner, dc, dc, ctrim=START_CODE, btrim=3)
@@ -107,6 +169,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--temp", type=float, default=27.0)
     parser.add_argument("--seed", type=int, default=7)
+    parser.add_argument("--bridge", action="store_true", help="search the bridge trim too, on the same draw")
     arguments = parser.parse_args(argv)
 
     corner = corner_from_environment(arguments.process, arguments.vdd, arguments.temp, arguments.seed)
@@ -143,6 +206,12 @@ def main(argv=None):
         before = bisect_trip(lambda x: tester.first_decision(START_CODE, differential=x), TRIP_BRACKET, TRIP_STEPS)
         print(f"offset before trim, code {START_CODE}: {before * 1e3:.4f} mV")
         after = bisect_trip(lambda x: tester.first_decision(code, differential=x), TRIP_BRACKET, TRIP_STEPS)
+
+        # sweep ctrim in tm = 10 frames at every bridge code
+        if arguments.bridge:
+            flips = bridge_search(tester)
+            print("\n".join(flip_figures(flips)))
+            fit = BridgeFit(flip_differences(flips))
     except (SimulationError, TrimError) as error:
         failure = error
     else:
@@ -161,6 +230,9 @@ def main(argv=None):
     print(f"offset_after_mv = {abs(after) * 1e3:.4f}")
     print(f"offset_after_signed_mv = {after * 1e3:.4f}")
     print(f"ctrim_code = {code}")
+    if arguments.bridge:
+        # seeded draws print their bridge code and never write it
+        print("\n".join(bridge_figures(fit)))
     print(f"slow_decisions = {tester.metastable}")
     print(f"cosim_reversals = {shim_reversals((folder / 'shim.log').read_text())}")
     # ngspice runs inside this process, so its CPU time is this process's
