@@ -331,3 +331,61 @@ layout. The same AC run on the new extraction gives -0.08 LSB at code 3 and
 +0.66 LSB at code 4 at tt, and a fitted crossing near 3.1. On the earlier
 extraction with only the bridge set to 4.35 um, the rollover step at code 3
 stayed within 0.07 LSB of ideal at tt, ss_cold and ff_hot.
+
+**Floating trim plates weigh the LSB groups unevenly.** The model bench's
+extracted weights at code 3 put the 4C group about 0.2 LSB heavy against half
+of the 8C group, and the worst rollover DNL, 0.31 LSB at tt, comes from the
+8C group against the rest of its array at codes 16k - 1 and 16k for odd k,
+while the bridge error itself is only -0.07 LSB. A switched-off trim plate
+floats, and the bottom plates of the 8C, 4C and 2C groups beside it in the
+central group couple to it across the 0.3 um gaps (bl2 to bt2 4.6 fF, bl3 to
+bt0 2.8 fF, bl3 to bt1 1.8 fF), so a moving group drives the LSB node through
+the trim capacitor as well. make layout's weight report counts only direct
+coupling and misses it. The rollover DNL stays within 0.5 LSB at tt, ss_cold
+and ff_hot, so the layout was kept, but the same errors cost the model about
+2 dB of SNDR with noise off (58.4 dB at tt), and the stretch SNDR row misses
+58 dB by 0.2 dB at tt. Moving the trim plates out of the LSB rows, or a
+grounded Metal5 strip between them and their neighbours as beside the bridge,
+would remove the coupling.
+
+Model
+-----
+
+**A DAC load in the switch run changed nothing but the CPU time.** The model's
+sampling error comes from two input switches on their supply, each loaded
+with a MIM of the DAC's size and 30 fF. With the two extracted DAC halves and
+the comparator as the load instead, the sampling gain at tt moved from 0.99617
+to 0.99622 and the run took 249 s of CPU time against 26 s, so the MIM load
+was kept.
+
+**The comparator clock was later on silicon than in the benches.** The routed
+sequencer delivers cclk 0.68 ns after clk at the slow corner, clock tree and
+output load included, while the converter benches had delayed it by 0.3 ns.
+The d_cosim delay is now 0.7 ns and the buffers that follow it add 0.8 ns to
+every other output, so the DAC still sees its controls 1.5 ns after the edge.
+
+Sequencer flow
+--------------
+
+**The clock root drove all 16 leaf buffers.** With CTS_BUF_DISTANCE at 100 um
+the registers, which spread over about 110 um, got no buffer below the root,
+against the kit's fanout limit of 8. A distance of 40 um gives the tree a
+second level and the lowest latency.
+
+**Extraction in the timing session did not reach the timer.** 480 drivers
+stayed unannotated and the delays read about 0.18 ns optimistic (the shrt
+slack read 0.337 ns instead of 0.16 ns). The timing script writes the
+extracted parasitics to a file and reads them back.
+
+**The stages of the flow dropped the 5% derate.** Each stage writes its own
+constraints without it, so flow/parasitics.tcl, which the flow loads in every
+stage, sets it again.
+
+**shrt missed its 1.5 ns budget before repair.** After the clock tree it was
+0.055 ns late and 24 endpoints missed hold. The post-tree repair resized two
+cells and added 21 hold buffers.
+
+**A model run at ss_hot lost a DAC weight.** ngspice wrote a gmin-stepping
+note on stderr into the middle of a printed weight, and the bench found no
+value for it. The block runs now keep ngspice's stderr in a log of its own,
+which is searched for errors like the main log.

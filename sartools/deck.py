@@ -122,29 +122,35 @@ def write_spiceinit(folder):
     return environment
 
 
-def run_ngspice(deck, folder):
+def run_ngspice(deck, folder, separate_errors=False):
     """Run one deck in batch mode and fail on any error in its log.
 
     The run has no wall-clock limit of its own, because its time depends on
     the load of the machine. signoff bounds a bench with its minutes.
+
+    With separate_errors, ngspice's messages on stderr go to a log of their
+    own, because a note written there can land in the middle of a printed
+    figure. Both logs are searched for errors, and the stdout log is returned.
     """
     folder = Path(folder)
     environment = write_spiceinit(folder)
     log = folder / (Path(deck).stem + ".log")
-    with open(log, "w") as handle:
+    messages = folder / (Path(deck).stem + ".messages.log")
+    with open(log, "w") as handle, open(messages, "w") as errors:
         result = subprocess.run(
             ["ngspice", "-b", str(deck)],
-            cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+            cwd=folder, stdout=handle, stderr=errors if separate_errors else subprocess.STDOUT,
             env=environment,
         )
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited with {result.returncode}, see {log}")
-    for pattern in FAILURE_PATTERNS:
-        found = re.search(pattern, text, flags=re.MULTILINE)
-        if found:
-            line = text[found.start():].splitlines()[0]
-            raise SimulationError(f"{line.strip()} (in {log})")
+    for source, searched in ((log, text), (messages, messages.read_text(errors="replace"))):
+        for pattern in FAILURE_PATTERNS:
+            found = re.search(pattern, searched, flags=re.MULTILINE)
+            if found:
+                line = searched[found.start():].splitlines()[0]
+                raise SimulationError(f"{line.strip()} (in {source})")
     return text
 
 

@@ -507,7 +507,7 @@ def timed_run(deck_text, name, folder, cpu):
     started = time.time()
     print(f"  running {name} ...", flush=True)
     try:
-        log = run_ngspice(deck, folder)
+        log = run_ngspice(deck, folder, separate_errors=True)
     finally:
         cpu[name] = child_cpu() - before
     print(f"  {name} done, {cpu[name]:.1f} s CPU, {time.time() - started:.0f} s wall", flush=True)
