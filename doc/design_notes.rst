@@ -364,6 +364,11 @@ output load included, while the converter benches had delayed it by 0.3 ns.
 The d_cosim delay is now 0.7 ns and the buffers that follow it add 0.8 ns to
 every other output, so the DAC still sees its controls 1.5 ns after the edge.
 
+**A model run at ss_hot lost a DAC weight.** ngspice wrote a gmin-stepping
+note on stderr into the middle of a printed weight, and the bench found no
+value for it. The block runs now keep ngspice's stderr in a log of its own,
+which is searched for errors like the main log.
+
 Sequencer flow
 --------------
 
@@ -384,8 +389,3 @@ stage, sets it again.
 **shrt missed its 1.5 ns budget before repair.** After the clock tree it was
 0.055 ns late and 24 endpoints missed hold. The post-tree repair resized two
 cells and added 21 hold buffers.
-
-**A model run at ss_hot lost a DAC weight.** ngspice wrote a gmin-stepping
-note on stderr into the middle of a printed weight, and the bench found no
-value for it. The block runs now keep ngspice's stderr in a log of its own,
-which is searched for errors like the main log.
