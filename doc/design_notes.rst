@@ -369,6 +369,18 @@ note on stderr into the middle of a printed weight, and the bench found no
 value for it. The block runs now keep ngspice's stderr in a log of its own,
 which is searched for errors like the main log.
 
+**The model read the DAC 0.3 bit worse than the transistors at tt.** The
+sine bench at tt gave 9.60 bits on transistors and 9.31 bits on the model
+(enob_delta_bits 0.29 against 0.3), and the model's codes were about 0.25%
+smaller in amplitude, in a pattern of alternating signs. The weight run had
+one DAC half with the comparator's other input on VCM, so the capacitance
+between the comparator inputs counted once instead of twice for the
+difference of the plates. The weight run now holds both halves on the
+comparator and drives their references in opposite phase. The weights fell
+by 0.11%, and on the same transistor record the model gives 9.48 bits with
+no code more than 1 LSB apart. The run takes about 93 s of CPU time at tt
+instead of 54 s.
+
 Sequencer flow
 --------------
 

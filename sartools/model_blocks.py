@@ -70,14 +70,18 @@ def pins(names, levels):
 # DAC weights
 
 def dac_deck(corner, ctrim=CTRIM_IN_USE, dac_netlist=None):
-    """AC steps of the top plate per volt on each group's bottom plate, at every bridge code.
+    """AC steps of the top-plate difference per volt on each group's bottom plates, at every bridge code.
 
-    Each group in turn is switched to vrefp, which alone carries the AC
-    drive, while the others stay parked at VCM. The top plate carries the
-    comparator and the off input switch on its supply, and floats but for
-    1 Gohm to VCM that sets its operating point. A last run drives 1 A into
-    the top plate for its capacitance. A plate moved to ground steps by the
-    same weight, because the capacitors are linear.
+    Both DAC halves sit on the comparator as in the converter. Each group in
+    turn is switched to the reference of its half, the P half's carrying
+    +1 V of AC drive and the N half's -1 V, while the others stay parked at
+    VCM, so the weight is half the AC difference of the top plates. The
+    comparator's input capacitance between the plates then counts as it does
+    in a conversion. Each top plate carries an off input switch on the
+    switch supply and floats but for 1 Gohm to VCM that sets its operating
+    point. A last run drives 1 A into the P top plate for its capacitance. A
+    plate moved to ground steps by the same weight, because the capacitors are
+    linear.
     """
     vdd = corner.vdd
     park = [f"park_{group}" for group in GROUPS]
@@ -86,64 +90,71 @@ def dac_deck(corner, ctrim=CTRIM_IN_USE, dac_netlist=None):
     lines += block_header(corner, dac_netlist)
     lines += [
         "",
-        "* supplies, VCM, and the reference that carries the AC drive",
+        "* supplies, VCM, and the references that carry the AC drive",
         f"vdd vdd 0 dc {vdd:g}",
-        f"vref vrefp 0 dc {corner.vrefp:g} ac 0",
+        f"vref_p vrefp_p 0 dc {corner.vrefp:g} ac 0",
+        f"vref_n vrefp_n 0 dc {corner.vrefp:g} ac 0 180",
         f"vref_switch vrefp_switch 0 dc {corner.vrefp:g}",
         f"vcm vcm 0 dc {corner.vrefp / 2:g}",
         "",
-        "* every group parked, LSB node and top plate released",
+        "* every group parked, LSB nodes and top plates released",
     ]
     lines += pins(park, [vdd] * len(GROUPS))
     lines += pins(up, [0] * len(GROUPS))
     lines += pins(["lrst", "shrt", "btrim2", "btrim1", "btrim0"], [0] * 5)
     park_ports = " ".join(park)
     up_ports = " ".join(up)
+    for side in ("p", "n"):
+        lines += [
+            f"xdac_{side} top_{side} lsb_{side} {park_ports}",
+            f"+ {up_ports} lrst shrt btrim2 btrim1 btrim0 vrefp_{side} vcm vdd 0 dac_half",
+            f"rtop_{side} top_{side} vcm 1g",
+            f"rlsb_{side} lsb_{side} vcm 1g",
+        ]
     lines += [
-        f"xdac top lsb {park_ports}",
-        f"+ {up_ports} lrst shrt btrim2 btrim1 btrim0 vrefp vcm vdd 0 dac_half",
-        "rtop top vcm 1g",
-        "rlsb lsb vcm 1g",
-        "itop 0 top dc 0 ac 0",
+        "itop 0 top_p dc 0 ac 0",
         "",
-        "* comparator on the top plate with its clock low",
+        "* comparator across the top plates with its clock low",
         "vclk clk 0 dc 0",
     ]
     lines += pins([f"ctrim{bit}" for bit in range(4, -1, -1)], [vdd * bit for bit in bits_of(ctrim, 5)])
     lines += [
-        "xcmp top vcm clk ctrim4 ctrim3 ctrim2 ctrim1 ctrim0 outp outn vdd 0 comparator",
+        "xcmp top_p top_n clk ctrim4 ctrim3 ctrim2 ctrim1 ctrim0 outp outn vdd 0 comparator",
         "",
-        "* input switch off, on its supply, fed by the bench's source",
+        "* input switches off, on their supply, fed by the bench's source",
         "vsmp smp 0 dc 0",
-        f"vin in_source 0 dc {COMMON_MODE:g}",
-        "rin in_source pin 50",
-        "xcpin pin 0 cap_cmim w=57.74u l=57.74u",
         "xsupply vrefp_switch vdd vsw 0 switch_supply",
-        "xswitch pin top smp vsw 0 bootstrap_switch",
-        "",
-        ".control",
     ]
+    for side in ("p", "n"):
+        lines += [
+            f"vin_{side} in_source_{side} 0 dc {COMMON_MODE:g}",
+            f"rin_{side} in_source_{side} pin_{side} 50",
+            f"xcpin_{side} pin_{side} 0 cap_cmim w=57.74u l=57.74u",
+            f"xswitch_{side} pin_{side} top_{side} smp vsw 0 bootstrap_switch",
+        ]
+    lines += ["", ".control"]
     for code in range(BRIDGE_CODES):
         lines.append(f"* bridge code {code}")
         for bit, level in zip((2, 1, 0), bits_of(code, 3)):
             lines.append(f"alter vbtrim{bit} dc = {vdd * level:g}")
-        lines.append("alter vref acmag = 1")
+        lines += ["alter vref_p acmag = 1", "alter vref_n acmag = 1"]
         for group in GROUPS:
             lines += [
                 f"alter vpark_{group} dc = 0",
                 f"alter vup_{group} dc = {vdd:g}",
                 f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
-                "let weight = real(v(top))",
+                "let weight = real(v(top_p) - v(top_n)) / 2",
                 f"echo \"weight_{group}_b{code} = $&weight\"",
                 "destroy all",
                 f"alter vpark_{group} dc = {vdd:g}",
                 f"alter vup_{group} dc = 0",
             ]
         lines += [
-            "alter vref acmag = 0",
+            "alter vref_p acmag = 0",
+            "alter vref_n acmag = 0",
             "alter itop acmag = 1",
             f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
-            f"let capacitance = -1 / (2 * pi * {AC_HZ:g} * imag(v(top)))",
+            f"let capacitance = -1 / (2 * pi * {AC_HZ:g} * imag(v(top_p)))",
             f"echo \"c_top_b{code} = $&capacitance\"",
             "destroy all",
             "alter itop acmag = 0",
