@@ -8,7 +8,7 @@ its severity, the fix and the test or run that covers it. A review of the first
 circuit added F1 to F9, a review of the plan change P1 to P5, and a review of
 the input switches' shunt supply W1 to W3. The figures
 come from signoff sim and make runs of this work, each marked schematic or
-extracted. Open means that the covering run is part of later work.
+extracted. 
 
 .. list-table::
    :header-rows: 1
@@ -43,37 +43,44 @@ extracted. Open means that the covering run is part of later work.
      - high
      - Shunt capacitors of 0.5 C, C and 2 C from the LSB node to ground, the
        bridge sized for the middle code (1.2 C).
-     - Built in dac_half. The model bench's rollover DNL at every code and
-       the bridge_dnl row are open.
+     - The model bench prints the rollover DNL at every bridge code
+       (rollover_dnl_lsb_b0 to b7) and the bridge_dnl row holds the
+       committed code to 0.5 LSB at every corner: 0.29 to 0.34 LSB at code 3
+       in signoff sim runs of the model bench at the four corners (model,
+       extracted weights).
    * - R4
      - 3.7 fF of coupling from the LSB node to the MSB top plate moves the
        rollover DNL by -1.6 LSB, beyond the trim range.
      - high
      - At most 0.5 fF of extracted coupling, a compact shielded LSB node.
        The schematic carries a 0.3 fF estimate.
-     - Open: make layout and the model bench print the extracted Cp,L and
-       coupling.
+     - make layout and the model bench print the extracted Cp,L (7.1 fF
+       against 7.4 fF) and the LSB-node coupling to the top plate (0.30 fF
+       against 0.5 fF).
    * - R5
      - A comparator step of 0.6 LSB quantises the bridge measurement to
        +-0.3 LSB, so the rollover DNL after trim reaches 0.52 LSB.
      - high
      - The committed bridge code minimises the model's rollover DNL, and the
        tester fits a line over all 8 bridge codes.
-     - Open: the model bench at tt and make trim's bridge search.
+     - The bridge bench at tt (fitted crossing 3.21, code 3, extracted DAC)
+       and make trim's bridge search on a seeded draw. The model's own best
+       code, btrim_best, is 3 at every corner.
    * - R6
      - With a 26 dB buffer VCM sits at 0.476 V, so a trim at VCM misses the
        input common mode by 1.2 LSB.
      - medium
      - VCM within +-10 mV including offset, loop gain at least 46 dB.
      - vcm bench at every corner (vcm_error_mv, dc_gain_db) and the zero
-       bench at two trim codes several LSB off centre: vcm_error_mv within +-0.53 mV and dc_gain_db at least 48.8 dB, and the offset-mode codes equal the zero-input codes at every corner. During conversions at ff_hot VCM ripples 13 mV above 0.5 V at the sampling instant, above budget, which stands in the pending list.
+       bench at two trim codes several LSB off centre: vcm_error_mv within +-0.53 mV and dc_gain_db at least 48.8 dB, and the offset-mode codes equal the zero-input codes at every corner. The sine bench's vcm_sample_error_mv holds VCM at the sampling instants within 10 mV of its mean at every corner (F1).
    * - R7
      - 32 conversions hold only 16 independent quantisation errors, so
        model and transistor ENOB differ by luck.
      - medium
      - Feed the model the run's own sampled voltages and count differing
        codes. S2 limits this fix.
-     - Open: the sine bench's model figures.
+     - The sine bench's enob_model, enob_delta_bits and codes_differing at
+       every corner and seed.
    * - R8
      - A first-stage pole at 1.2 times the unity-gain frequency leaves about
        47 degrees at ff_hot.
@@ -87,7 +94,12 @@ extracted. Open means that the covering run is part of later work.
        57.8 dB for the stretch SNDR.
      - medium
      - Comparator noise at most 0.25 mV rms at the worst corner.
-     - comparator_noise deck: 205 to 358 uV, above the budget at tt, ss_hot and ff_hot, which stands in the pending list. The stretch row is open.
+     - comparator_noise deck: 131 to 221 uV at the four corners (clean-clone
+       CI run on commit 97b0629, an estimate from .noise). The model bench's
+       sndr_noise_db, the stretch row, reads 57.8 to 58.4 dB in signoff sim
+       runs at the four corners, short of 58 dB at tt, ss_hot and ff_hot,
+       because of the floating trim plates' coupling (design notes, bridge
+       trim).
    * - R10
      - The benches need about 182 CPU minutes, 23 minutes of CI on 8 cores.
      - medium
@@ -102,8 +114,12 @@ extracted. Open means that the covering run is part of later work.
      - high
      - The bridge_dnl row must use the code that the tester's tm = 10 search
        finds on transistors at tt.
-     - Open: the tm = 10 transistor bench. The rule stands in the pending
-       list.
+     - The bridge bench plays the tester's tm = 10 search on the
+       transistor converter with the extracted DAC at tt, writes the
+       committed code (trim/bridge_code.txt, code 3) through make
+       bridge-code, and its own row bridge_code_held fails when the code lies
+       more than 0.6 code from the fitted crossing (0.21 code). The model
+       bench uses that code at every corner.
    * - S2
      - Feeding the model the transistors' sampled voltages cancels sampling
        distortion in the comparison, so the agreement row passes while the
@@ -111,7 +127,9 @@ extracted. Open means that the covering run is part of later work.
      - medium
      - Feed the model the bench's input sine at the sampling instants, and
        give it a sampling error from a bootstrap_switch run if they disagree.
-     - Open: the model bench. The rule stands in the pending list.
+     - The sine bench runs the blocks and the model at the same corner and
+       feeds the model the bench's source sine at its own sampling instants,
+       with the gain, delay and cubic term of a bootstrap_switch run.
    * - S3
      - The 1.5 ns logic delay is neither simulated nor constrained, so routed
        outputs at 3 ns leave the DAC 1.1 LSB short of settled.
@@ -119,7 +137,9 @@ extracted. Open means that the covering run is part of later work.
      - The benches delay every sequencer output but the comparator clock by
        1.5 ns from the clock edge. The flow must constrain the routed
        clock-to-output delay to 1.5 ns at the slow corner.
-     - Sine, zero and trim benches (simulated delay). Open: the flow script.
+     - Sine, zero, trim and bridge benches (simulated delay), and the flow
+       bench, whose SDC holds all 42 analog controls to 1.5 ns from the clk
+       pin at the slow corner (worst 1.343 ns, shrt).
    * - F1
      - Each DAC switch let its VCM branch and its reference or ground stack
        conduct together at every switching, which kicked VCM 13 mV high at
@@ -229,17 +249,22 @@ extracted. Open means that the covering run is part of later work.
      - The bridge bench in whole frames would not fit CI.
      - high
      - Short frames for every trim search.
-     - The trim bench now. The bridge bench is later work.
+     - The trim and bridge benches, whose frames end after the first
+       decisions (68 frames of 4 cycles for the bridge search). Their CPU
+       times stand in the README and the pending list.
    * - P4
      - The committed bridge code came from a mismatch draw.
      - medium
      - Only the nominal bridge run writes the code.
-     - Later work, the bridge bench at tt.
+     - The bridge bench at tt writes the candidate code only on nominal
+       devices; make trim SEED=7 prints its code and writes nothing.
    * - P5
      - The suggested model-moving fault escaped every row.
      - medium
      - The fault moves the rollover itself.
-     - Later work, the model bench.
+     - fault_circuit_model: the bridge drawn 0.1 C too large in schematic
+       and layout gives missing codes at the rollovers (rollover_dnl_lsb 1
+       LSB at tt, signoff sim on a patched copy), so bridge_dnl fails.
    * - W1
      - With the sample clock running while the supply ramps to 1.32 V at
        -40 C, the switch rail overshoots to 1.25 to 1.27 V for about 100 ns
