@@ -381,6 +381,12 @@ by 0.11%, and on the same transistor record the model gives 9.48 bits with
 no code more than 1 LSB apart. The run takes about 93 s of CPU time at tt
 instead of 54 s.
 
+**Integration error moves no code at tt.** The sine bench at tt with
+reltol = 1e-4 (2535 s of CPU time, run by hand with signoff's netlists of the
+corner, commit 651e1d7's circuit) gave the same 32 codes as the bench's own
+reltol = 1e-3 run (1109 s, signoff sim), so the codes that differ between
+the model and the transistors at tt are not an artefact of the time step.
+
 Sequencer flow
 --------------
 
