@@ -79,10 +79,12 @@ model:
 	@test -f build/extracted/dac_half.spice || (echo "build/extracted/dac_half.spice is missing, run make layout first"; exit 1)
 	$(PYTHON) -m sartools.model_bench --process $(CORNER) --temp $(TEMP) --vdd $(VDD) --dac-netlist build/extracted/dac_half.spice $(if $(BTRIM),--btrim $(BTRIM))
 
-# datasheet from the sign-off run in build/signoff, which RUN_NAME names
+# datasheet from a sign-off run, by default the one in build/signoff, which RUN_NAME names
+RUN ?= build/signoff/arobridgesar
+DRAWN_RUN ?= build/signoff/dac_half
 datasheet:
 	@test -n "$(RUN_NAME)" || (echo "name the sign-off run, for example make datasheet RUN_NAME='the sign-off run of commit abc1234'"; exit 1)
-	$(PYTHON) -m sartools.datasheet --name "$(RUN_NAME)"
+	$(PYTHON) -m sartools.datasheet --run $(RUN) --drawn $(DRAWN_RUN) --name "$(RUN_NAME)"
 
 # drawn DAC half: Magic script, signoff's drawn checks, own rules, capacitance budgets
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

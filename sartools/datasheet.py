@@ -19,11 +19,11 @@ TEMPLATE = ROOT / "doc" / "datasheet.in.md"
 
 # what each bench simulates
 SOURCES = {
-    "sine": "extracted DAC",
-    "zero": "extracted DAC",
-    "trim": "extracted DAC",
-    "bridge": "extracted DAC",
-    "dac_settling": "extracted DAC",
+    "sine": "transistors, extracted DAC",
+    "zero": "transistors, extracted DAC",
+    "trim": "transistors, extracted DAC",
+    "bridge": "transistors, extracted DAC",
+    "dac_settling": "extracted DAC halves",
     "model": "model, extracted DAC weights",
     "logic": "model",
     "flow": "routed sequencer",
@@ -78,10 +78,7 @@ def limit_text(spec):
 
 
 def number(value):
-    if value == 0:
-        return "0"
-    digits = max(0, 3 - int(math.floor(math.log10(abs(value)))))
-    return f"{value:.{min(digits, 4)}f}"
+    return f"{value:.4g}"
 
 
 def performance_table(values, figures):
@@ -102,9 +99,12 @@ def performance_table(values, figures):
         cells = [number(by_corner[corner]) if corner in by_corner else "" for corner in CORNERS]
         spread = f"{number(min(samples))} to {number(max(samples))} ({len(samples)})" if samples else ""
         bench = figure.split(".")[0]
-        stretch = " (stretch)" if spec.get("stretch") else ""
+        source = SOURCES.get(bench, SCHEMATIC)
+        if figure.endswith("_model") or "delta" in figure:
+            source = "model against transistors, extracted DAC"
+        stretch = " (stretch)" if spec.get("stretch") and "stretch" not in about else ""
         lines.append(f"| {about}{stretch} | {limit_text(spec)} | {values[row][0][2]} | "
-                     + " | ".join(cells) + f" | {spread} | {SOURCES.get(bench, SCHEMATIC)} |")
+                     + " | ".join(cells) + f" | {spread} | {source} |")
     return "\n".join(lines)
 
 
@@ -134,7 +134,9 @@ def spectrum_db(codes):
 def read_trim(run):
     """Offset before and after trim of every seed of the trim bench."""
     pairs = []
-    for log in sorted(Path(run, "spec", "trim").glob("*/command.log")):
+    logs = Path(run, "spec", "trim").glob("*/command.log")
+    for log in sorted(logs, key=lambda path: [int(part) if part.isdigit() else part
+                                              for part in re.split(r"(\d+)", path.parent.name)]):
         text = log.read_text()
         before = re.findall(r"^offset_before_mv = (\S+)$", text, flags=re.MULTILINE)
         after = re.findall(r"^offset_after_signed_mv = (\S+)$", text, flags=re.MULTILINE)
@@ -206,7 +208,7 @@ def plot_all(run, model, plots):
     linearity = read_table(Path(model, "dnl_inl.csv"), ["code", "dnl_lsb", "inl_lsb"])
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
     upper.plot(linearity["code"], linearity["dnl_lsb"], linewidth=0.6)
-    upper.set(ylabel="DNL (LSB)", title="Model with the extracted DAC weights, committed bridge code, tt")
+    upper.set(ylabel="DNL (LSB)", title="Model, extracted DAC weights, committed bridge code, tt")
     lower.plot(linearity["code"], linearity["inl_lsb"], linewidth=0.6)
     lower.set(xlabel="code", ylabel="INL (LSB)")
     save(figure, "linearity_model_tt.png")

@@ -35,7 +35,7 @@ def test_the_table_puts_corners_and_samples_in_their_columns(tmp_path):
     assert len(table) == 4
     assert "| 9.568 |  |  | 9.215 |" in table[2]
     assert "0.4688 to 1.281 (2)" in table[3]
-    assert table[2].endswith("extracted DAC |")
+    assert table[2].endswith("| transistors, extracted DAC |")
 
 
 @pytest.mark.parametrize("text", ["", "row,where\nenob,tt\n", VALUES + "enob,ss_cold,nan?,bits,schematic\n"])
@@ -60,7 +60,7 @@ def test_codes_and_trim_logs_are_read(tmp_path):
     with pytest.raises(DatasheetError):
         read_codes(log)
 
-    for seed, (before, after) in enumerate([(-4.03, -0.47), (9.16, 1.28)], start=1):
+    for seed, (before, after) in zip([2, 10], [(-4.03, -0.47), (9.16, 1.28)]):
         trim = tmp_path / "spec" / "trim" / f"tt_sample_{seed}" / "command.log"
         trim.parent.mkdir(parents=True)
         trim.write_text(f"offset_before_mv = {before}\noffset_after_mv = {abs(after)}\noffset_after_signed_mv = {after}\n")

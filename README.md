@@ -14,25 +14,33 @@ clk, rst_n, tm[1:0], ctrim[4:0], btrim[2:0] -- sar_logic -- smp, lrst, shrt, ccl
 
 ## Results
 
-The DAC halves are drawn (see below) and every converter bench simulates their extraction. The converter and block figures below come from the signoff runs of a clean-clone CI run on commit 97b0629 (the settling row from its sign-off of dac_half, the others from that of the converter). Each figure says whether it is schematic or extracted. None comes from a model yet.
+The DAC halves are drawn (see below) and every converter bench simulates their extraction. The figures below come from the clean-clone CI run on commit fe78b6e (the settling row from its sign-off of dac_half, the others from that of the converter). Each figure says whether it comes from the model, the schematic or the extracted DAC, and [the datasheet](doc/datasheet.md) holds every row at every corner.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|
-| Sine-fit ENOB, extracted DAC (bits) | 9.57 | 9.33 | 9.40 | 9.21 | at least 8.5 | sine |
-| Sine-fit ENOB, extracted DAC, 4 mismatch seeds at tt (bits) | 9.20 to 9.41 | | | | at least 8.5 | sine |
-| Power, extracted DAC (uW) | 81.9 | 62.4 | 66.7 | 119.8 | at most 200 at tt | sine |
-| VCM at the sampling instants, extracted DAC (mV from its mean) | 2.51 | 2.82 | 4.50 | 2.67 | at most 10 | sine |
-| Offset-mode code against zero input, extracted DAC (LSB) | 0 | 0 | 0.5 | 0 | at most 1 | zero |
+| Sine-fit ENOB, transistors, extracted DAC (bits) | 9.60 | 9.37 | 9.64 | 9.27 | at least 8.5 | sine |
+| Sine-fit ENOB, extracted DAC, 4 mismatch seeds at tt (bits) | 9.27 to 9.64 | | | | at least 8.5 | sine |
+| Model against transistors, noise off, ENOB difference (bits) | 0.12 | 0.02 | 0.26 | 0.11 | at most 0.3 | sine |
+| Power, extracted DAC (uW) | 81.9 | 62.4 | 66.7 | 119.9 | at most 200 at tt | sine |
+| VCM at the sampling instants, extracted DAC (mV from its mean) | 2.51 | 2.83 | 4.51 | 2.68 | at most 10 | sine |
+| Offset-mode code against zero input, extracted DAC (LSB) | 0.5 | 0 | 0 | 0 | at most 1 | zero |
 | Comparator offset after trim, 20 seeds, extracted DAC (mV) | 1.28 at most, from -4.03 to 9.16 before | | | | at most 1.95 at tt | trim |
+| Rollover DNL at the committed bridge code, model, extracted DAC weights (LSB) | 0.31 | 0.28 | 0.29 | 0.34 | at most 0.5 | model |
+| SNDR of 1024 conversions with noise, model (dB) | 57.9 | 58.4 | 58.0 | 57.4 | at least 58 (stretch) | model |
+| Committed bridge code against the fitted crossing, transistors, extracted DAC (code) | 0.21 | | | | at most 0.6 at tt | bridge |
 | DAC settling 6 ns after the 16C step, two extracted halves (LSB) | 0.026 | 0.0097 | 0.018 | 0.017 | at most 0.25 | dac_settling |
 | Input switch, worst voltage between two terminals, schematic (V) | 1.260 | 1.175 | 1.155 | 1.221 | at most 1.32 | bootstrap_switch |
-| Input switch on-resistance, schematic (ohm) | 161 | 190 | 223 | 180 | at most 300 at ss_cold | bootstrap_switch |
 | Switch supply phase margin, both switches on the rail, schematic (deg) | 66.6 | 57.7 | 78.2 | 68.5 | at least 50 | switch_supply |
 | Comparator noise, an estimate from .noise (uV rms) | 175 | 131 | 221 | 217 | at most 250 | comparator_noise |
-| Comparator decision at 0.1 LSB, schematic (ns) | 1.20 | 2.66 | 1.67 | 0.77 | at most 3 at ss_cold | comparator_decision |
+| Comparator decision at 0.1 LSB, schematic (ns) | | 2.66 | | | at most 3 at ss_cold | comparator_decision |
 | Comparator trim step, schematic (LSB) | 0.58 | 0.31 | 0.55 | 0.85 | at most 1 | comparator_trim |
 | VCM buffer phase margin, worse DAC load, schematic buffer and DAC (deg) | 74.8 | 76.5 | 77.3 | 74.0 | at least 50 | vcm |
-| VCM buffer loop gain, schematic buffer and DAC (dB) | 51.0 | 50.7 | 49.0 | 48.1 | at least 46 | vcm |
+
+The sequencer meets its rows in the same run. The logic bench makes 7898 checks over 96 conversions with no failure and no unknown output in reset. The routed sequencer has 0.157 ns of setup slack (the shrt output budget at the slow corner), 0.123 ns of hold slack (at the fast corner) and no routing violation, and its slowest analog control arrives 1.343 ns after the clock edge at the slow corner.
+
+The bridge bench at tt finds flip-code differences of 6, 4, 2, 0, -2, -4, -4 and -6 over the 8 bridge codes, a comparator step of 0.50 LSB and a fitted crossing at 3.21, so the tester sets code 3, the committed one. Its fitted bridge error is 0.09 LSB at code 3. The model's own best code is 3 at every corner. At the other codes the model's rollover DNL grows to 0.51 to 0.52 LSB at code 2 and 0.74 to 0.84 LSB at code 4 (model bench, four corners).
+
+`make trim SEED=7` on the schematic DAC at tt trimmed the comparator from 11.53 mV to -0.72 mV with code 5 and found the bridge crossing at 3.42, code 3 (a run by hand on commit cb15b54's circuit, before the comparator clock moved to 0.7 ns).
 
 The wiring of the top plate and the LSB node still couples slightly unevenly to the bottom plates of the groups. `make layout` prints each group's weight error, at most 0.074 LSB (the 4C group) against a budget of 0.25 LSB. A femtofarad from a bottom plate to the top plate is worth 16/24.6 LSB and one to the LSB node 1/24.6 LSB. The LSB dummy switches only in the bridge test, so it is judged against the share of the converting LSB groups.
 
@@ -40,7 +48,7 @@ The input switches run from a rail that the switch_supply block holds at 1.14 ti
 
 At the 22 crossings of the specification's process, supply and temperature ranges (`make crossings`, outside CI, on commit 11ebe09, extracted DAC), the sine bench gives 9.14 to 9.70 bits and VCM within 1.3 to 6.6 mV of its mean at 21 of them. At ss, 1.32 V, -40 C it stops with "timestep too small"; its deck with a 100 ps largest step, run by hand, gives 9.21 bits, and the crossing stands in `signoff/pending`. The block decks meet their budgets at every crossing; the table is in the Crossings document under doc/.
 
-The trim search on 20 mismatch seeds, with the schematic DAC, in `make trim-sweep` and `make trim` runs recorded with commit 55a312f (before the switch supply, the longer VCM sink and the held time step; not rerun since), gives an offset after trim of at most 0.97 mV at ss and at most 1.22 mV at ff, both at 1.2 V and 27 C, where the tester trims (`make trim-sweep`, against 1.95 mV). Seed 7 at tt trims from 1.53 mV to 0.28 mV with code 14.
+The trim search on 20 mismatch seeds, with the schematic DAC, in `make trim-sweep` runs recorded with commit 55a312f (before the switch supply, the longer VCM sink, the held time step and the later comparator clock; not rerun since), gives an offset after trim of at most 0.97 mV at ss and at most 1.22 mV at ff, both at 1.2 V and 27 C, where the tester trims (`make trim-sweep`, against 1.95 mV).
 
 Every unit capacitor of `dac_half` gets its own mismatch draw. A seeded run of the cell, recorded with commit 55a312f, moved all 52 capacitor instances, each differently, with a sigma of 0.26% for a unit.
 
@@ -70,7 +78,7 @@ The figures below come from `make layout` and the sign-off of dac_half in the cl
 
 ## Running it
 
-You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog 13, Magic, KLayout with its Python module, Python 3 with NumPy and pytest, and `signoff`, the sign-off command that judges every row of the specification. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog 13, Magic, KLayout with its Python module, Python 3 with NumPy, pytest and matplotlib (for the datasheet's plots), OpenROAD with the flow scripts in `FLOW_HOME` (default `/opt/orfs/flow`), Yosys, and `signoff`, the sign-off command that judges every row of the specification. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 To convert the sine of the specification on transistors at any process, temperature and supply:
 
@@ -94,7 +102,7 @@ Other targets:
 | `make model CORNER=ss TEMP=105 VDD=1.08` | Runs the block simulations and the model at one corner with the extracted DAC and writes DNL and INL over every code, the 1024-point spectrum, the weights and the parameters to `build/model/`. |
 | `make logic` | Runs the sequencer's self-checking testbench around the model, with the reset test. |
 | `make flow` | Takes the sequencer through the PDK's stock OpenROAD flow and times it at the slow and fast corners. `make flow-png` redraws its picture. |
-| `make datasheet RUN_NAME='...'` | Writes `doc/datasheet.md` and its plots from the sign-off run in `build/signoff` and the model records of that run. |
+| `make datasheet RUN_NAME='...'` | Writes `doc/datasheet.md` and its plots from the sign-off run in `build/signoff` (or the run folders that RUN and DRAWN_RUN name) and the model records of that run. The committed datasheet comes from the clean-clone CI run on commit fe78b6e. |
 | `make crossings` | Runs the block decks and the sine bench at the 22 crossings of the specification's ranges. |
 | `make layout` | Builds and checks the drawn DAC half. |
 
@@ -176,16 +184,18 @@ The flow bench takes the sequencer through the PDK's stock OpenROAD flow at 65 M
 
 ## CPU time
 
-Each figure is the CPU time of one run on one thread, from `signoff sim` and `make sim` runs of this work on a loaded machine.
+Each figure is the CPU time of one run on one thread, from the clean-clone CI run on commit fe78b6e, in which eight runs shared the eight cores.
 
 | Bench | CPU time a run | Runs in CI |
 |---|---|---|
-| sine, extracted DAC | 1216 to 1338 s in the clean-clone CI run on 97b0629 | 4 corners and 4 seeds |
-| trim, largest step 100 ps | 434 to 575 s in the same run | 20 seeds at tt |
-| zero, largest step 100 ps | not printed by the deck; about 180 s before the step was held | 4 corners |
-| dac_settling, extracted | 49 to 64 s | 4 corners in each configuration |
-| vcm, sequencing | about 60 s | 4 corners |
-| bootstrap_switch | about 200 s | 4 corners |
-| switch_supply | 30 to 50 s | 4 corners |
+| sine, extracted DAC, transistor run | 1774 to 1928 s | 4 corners and 4 seeds |
+| sine, block runs and the model that follow it | 147 to 268 s | the same |
+| trim, largest step 100 ps | 588 to 636 s | 20 seeds at tt |
+| bridge, largest step 100 ps | 1367 s | tt |
+| model | 169 to 279 s | 4 corners, and 4 more under the planted bridge fault |
+| flow | 153 s | one |
+| logic | 0.2 s | one, and one more under the planted logic fault |
+| zero, largest step 100 ps | not printed by the deck | 4 corners |
+| vcm, sequencing, dac_settling, bootstrap_switch, switch_supply | 30 to 200 s each | 4 corners each |
 
-The sine bench misses the 6-minute budget of the plan, and stands in `signoff/pending` with the four settings that were tried. The clean-clone CI run on 97b0629 took 54 minutes of wall time on the eight cores, against the plan's 30 minutes; that miss stands in `signoff/pending` as well.
+The sine, trim, bridge and model benches miss the CPU budgets of the plan (6 minutes, 2.5 minutes, 6 minutes and 3 minutes), and each miss stands in `signoff/pending`. The CI run took 105 minutes of wall time on the eight cores, and both configurations gave SIGNOFF PASS, against the plan's 30 minutes, which stands in `signoff/pending` as well. signoff queues the runs in the order of the rows, so the eight sine runs fill the cores for the first half hour and the trim seeds follow. After that run the bridge row was moved to the head of the project's own rows, so that its 23-minute search starts as soon as the trim seeds leave a core free; that order has not been through CI.
