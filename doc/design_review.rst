@@ -106,7 +106,9 @@ extracted.
      - Sine run within 6 minutes on one thread, 3-cycle first-decision steps
        in the trim bisection.
      - The CPU time of each bench and the wall time of the CI run, recorded
-       in the README.
+       in the README: 105 minutes on commit fe78b6e, over the plan's 30
+       minutes and listed as pending with the CPU times of the sine, trim,
+       bridge and model benches.
    * - S1
      - The bridge row uses the model's best code, so a broken tm = 10 search
        that would set code 7 instead of 3 ships 1.7 LSB of rollover DNL
@@ -224,8 +226,10 @@ extracted.
        only 8% of the iterations, because most of the time goes into the
        transistor model.
      - CPU times, time points and iterations in the README. The sine bench
-       (1216 to 1338 s) and the CI run (54 minutes of wall time on commit
-       97b0629) stay over budget and are listed as pending.
+       (1774 to 1928 s for the transistor run with eight runs on eight
+       cores) and the CI run (105 minutes of wall time on commit fe78b6e,
+       with the model, bridge, flow and fault runs added) stay over budget
+       and are listed as pending.
    * - F9
      - The covered-by cells of R1 and R10 were garbled.
      - low
