@@ -46,7 +46,7 @@ The wiring of the top plate and the LSB node still couples slightly unevenly to 
 
 The input switches run from a rail that the switch_supply block holds at 1.14 times Vrefp, so the switch logic sees at most 1.27 V between any two terminals at every crossing of the ranges (see the crossing table). At a 1.08 V supply the rail sits about 30 mV below VDD. At ff_hot the shunt carries most of the 10 kohm feed current, which is why the power there rose from 101 to 120 uW.
 
-At the 22 crossings of the specification's process, supply and temperature ranges (`make crossings`, outside CI, on commit 11ebe09, extracted DAC), the sine bench gives 9.14 to 9.70 bits and VCM within 1.3 to 6.6 mV of its mean at 21 of them. At ss, 1.32 V, -40 C it stops with "timestep too small"; its deck with a 100 ps largest step, run by hand, gives 9.21 bits, and the crossing stands in `signoff/pending`. The block decks meet their budgets at every crossing; the table is in the Crossings document under doc/.
+At the 22 crossings of the specification's process, supply and temperature ranges (`make crossings`, outside CI, on commit 11ebe09, extracted DAC), the sine bench gives 9.14 to 9.70 bits and VCM within 1.3 to 6.6 mV of its mean at 21 of them. At ss, 1.32 V, -40 C it stops with "timestep too small"; its deck with a 100 ps largest step, run by hand, gives 9.21 bits, and the crossing stands in `signoff/pending`. The block decks meet their budgets at every crossing; the table is in the Crossings document under doc/. The bridge was drawn 0.35 fF smaller and the benches' comparator clock moved from 0.3 to 0.7 ns after the clock edge since those runs, and the crossings were not run again.
 
 The trim search on 20 mismatch seeds, with the schematic DAC, in `make trim-sweep` runs recorded with commit 55a312f (before the switch supply, the longer VCM sink, the held time step and the later comparator clock; not rerun since), gives an offset after trim of at most 0.97 mV at ss and at most 1.22 mV at ff, both at 1.2 V and 27 C, where the tester trims (`make trim-sweep`, against 1.95 mV).
 
