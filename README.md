@@ -40,7 +40,7 @@ The sequencer meets its rows in the same run. The logic bench makes 7898 checks 
 
 The bridge bench at tt finds flip-code differences of 6, 4, 2, 0, -2, -4, -4 and -6 over the 8 bridge codes, a comparator step of 0.50 LSB and a fitted crossing at 3.21, so the tester sets code 3, the committed one. Its fitted bridge error is 0.09 LSB at code 3. The model's own best code is 3 at every corner. At the other codes the model's rollover DNL grows to 0.51 to 0.52 LSB at code 2 and 0.74 to 0.84 LSB at code 4 (model bench, four corners).
 
-`make trim SEED=7` on the schematic DAC at tt trimmed the comparator from 11.53 mV to -0.72 mV with code 5 and found the bridge crossing at 3.42, code 3 (a run by hand on commit cb15b54's circuit, before the comparator clock moved to 0.7 ns).
+`make trim SEED=7` on the schematic DAC at tt trims the comparator from 11.53 mV to -0.72 mV with code 5, and its bridge search finds flip-code differences of 5, 4, 2, 0, -1, -2, -4 and -5, a comparator step of 0.59 LSB and a crossing at 3.41, so code 3, with a fitted bridge error of 0.18 LSB (a run by hand on commit 74777e0, 1131 s of CPU time). A seeded run writes no code file.
 
 The wiring of the top plate and the LSB node still couples slightly unevenly to the bottom plates of the groups. `make layout` prints each group's weight error, at most 0.074 LSB (the 4C group) against a budget of 0.25 LSB. A femtofarad from a bottom plate to the top plate is worth 16/24.6 LSB and one to the LSB node 1/24.6 LSB. The LSB dummy switches only in the bridge test, so it is judged against the share of the converting LSB groups.
 
