@@ -42,7 +42,7 @@ The bridge bench at tt finds flip-code differences of 6, 4, 2, 0, -2, -4, -4 and
 
 `make trim SEED=7` on the schematic DAC at tt trims the comparator from 11.53 mV to -0.72 mV with code 5, and its bridge search finds flip-code differences of 5, 4, 2, 0, -1, -2, -4 and -5, a comparator step of 0.59 LSB and a crossing at 3.41, so code 3, with a fitted bridge error of 0.18 LSB (a run by hand on commit 74777e0, 1131 s of CPU time). A seeded run writes no code file.
 
-The wiring of the top plate and the LSB node still couples slightly unevenly to the bottom plates of the groups. `make layout` prints each group's weight error, at most 0.074 LSB (the 4C group) against a budget of 0.25 LSB. A femtofarad from a bottom plate to the top plate is worth 16/24.6 LSB and one to the LSB node 1/24.6 LSB. The LSB dummy switches only in the bridge test, so it is judged against the share of the converting LSB groups.
+The wiring of the top plate and the LSB node still couples slightly unevenly to the bottom plates of the groups. `make layout` prints each group's weight error from direct coupling, at most 0.073 LSB (the MSB 4C group, extracted, CI run on commit fe78b6e) against a budget of 0.25 LSB. That report misses the coupling through the floating trim plates, which the model's weights include (see Trim below). A femtofarad from a bottom plate to the top plate is worth 16/24.6 LSB and one to the LSB node 1/24.6 LSB. The LSB dummy switches only in the bridge test, so it is judged against the share of the converting LSB groups.
 
 The input switches run from a rail that the switch_supply block holds at 1.14 times Vrefp, so the switch logic sees at most 1.27 V between any two terminals at every crossing of the ranges (see the crossing table). At a 1.08 V supply the rail sits about 30 mV below VDD. At ff_hot the shunt carries most of the 10 kohm feed current, which is why the power there rose from 101 to 120 uW.
 
@@ -56,7 +56,7 @@ Every unit capacitor of `dac_half` gets its own mismatch draw. A seeded run of t
 
 Hold rst_n low for at least 1 us after VDD and Vrefp are within their ranges. In reset the sequencer keeps smp low, so the input switches hold while their supply settles. With a 1.32 V supply that rail overshoots its set point by up to 0.12 V for about 200 ns after the ramp, and a sampling edge in that time would put up to 1.35 V across a switch device (switch_supply deck, schematic, and the review's runs in the design review table, W1).
 
-The reference switches sit in n-wells on Vrefp, so the supplies can come up in either order. With Vrefp up and VDD at 0 V the macro draws only the dividers' 4.6 to 5.7 uA from Vrefp, and at most 26 uA at the edge (sequencing deck, schematic, four corners, in the clean-clone CI run on commit 97b0629). With VDD up and Vrefp still at 0 V, the switch supply takes its rail down to about 0.55 V and draws about 80 uA until Vrefp comes up (review run W2, schematic, on the first set point of 1.2 V).
+The reference switches sit in n-wells on Vrefp, so the supplies can come up in either order. With Vrefp up and VDD at 0 V the macro draws only the dividers' 4.6 to 5.7 uA from Vrefp, and at most 26 uA at the edge (sequencing deck, schematic, four corners, in the clean-clone CI runs on commits 97b0629 and fe78b6e). With VDD up and Vrefp still at 0 V, the switch supply takes its rail down to about 0.55 V and draws about 80 uA until Vrefp comes up (review run W2, schematic, on the first set point of 1.2 V).
 
 ## Layout
 
@@ -64,14 +64,14 @@ The reference switches sit in n-wells on Vrefp, so the supplies can come up in e
 
 `make layout` draws the P-side `dac_half` with `layout/dac_half.tcl` in Magic from the kit's generators, runs signoff's DRC, LVS and extraction on `signoff/dac_half.toml`, checks LU.b and the wide-metal spacing rules with `sartools/layout_rules.py`, and prints the extracted capacitances against their budgets. The MSB units sit in common centroid around a central group that holds the bridge, the LSB array with its dummy and the bridge trim, inside a ring of dummy units. The spare MSB site is a dummy unit on vss. The switches and their drivers stand in a row below.
 
-The figures below come from `make layout` and the sign-off of dac_half in the clean-clone CI run on commit 97b0629, on the extracted layout.
+The figures below come from `make layout` and the sign-off of dac_half in the clean-clone CI run on commit fe78b6e, on the extracted layout.
 
 | Extracted figure | Value | Budget |
 |---|---|---|
-| Top-plate parasitic | 56.2 fF | 94.5 fF (12% of 32C) |
-| LSB-node parasitic Cp,L | 7.14 fF | 7.38 fF (0.3 C) |
+| Top-plate parasitic | 56.1 fF | 94.5 fF (12% of 32C) |
+| LSB-node parasitic Cp,L | 7.15 fF | 7.38 fF (0.3 C) |
 | LSB node to top plate | 0.30 fF | 0.5 fF |
-| Worst group weight error | 0.074 LSB (4C) | 0.25 LSB |
+| Worst group weight error, direct coupling only | 0.073 LSB (4C of the MSB array) | 0.25 LSB |
 | DRC errors (kit's KLayout deck) | 0 | 0 |
 | LVS | match | match |
 | Area, as signoff reports it | 24,477 um2 | |
