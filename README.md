@@ -198,4 +198,4 @@ Each figure is the CPU time of one run on one thread, from the clean-clone CI ru
 | zero, largest step 100 ps | not printed by the deck | 4 corners |
 | vcm, sequencing, dac_settling, bootstrap_switch, switch_supply | 30 to 200 s each | 4 corners each |
 
-The sine, trim, bridge and model benches miss the CPU budgets of the plan (6 minutes, 2.5 minutes, 6 minutes and 3 minutes), and each miss stands in `signoff/pending`. The CI run took 105 minutes of wall time on the eight cores, and both configurations gave SIGNOFF PASS, against the plan's 30 minutes, which stands in `signoff/pending` as well. signoff queues the runs in the order of the rows, so the eight sine runs fill the cores for the first half hour and the trim seeds follow. After that run the bridge row was moved to the head of the project's own rows, so that its 23-minute search starts as soon as the trim seeds leave a core free; that order has not been through CI.
+The sine, trim, bridge and model benches miss the CPU budgets of the plan (6 minutes, 2.5 minutes, 6 minutes and 3 minutes), and each miss stands in `signoff/pending`. The CI run gave SIGNOFF PASS for both configurations and took 105 minutes of wall time on the eight cores, against the plan's 30 minutes, which stands in `signoff/pending` as well. signoff queues the runs in the order of the rows, so the eight sine runs fill the cores for the first half hour and the trim seeds follow. After that run the bridge row was moved to the head of the project's own rows, so that its 23-minute search starts as soon as the trim seeds leave a core free; that order has not been through CI.
