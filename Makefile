@@ -9,6 +9,10 @@ CROSSING_BENCHES ?= dac_settling comparator_decision bootstrap_switch switch_sup
 PYTHON ?= python3
 CONFIG := signoff/arobridgesar.toml
 
+# TEMP is the corner's temperature here, but iverilog and Python read TEMP from
+# the environment as their folder for temporary files, so it stays out of it.
+unexport TEMP
+
 # keep the exit status of signoff through tee
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -24,8 +28,14 @@ build/rtl/sar_cosim.vvp: benches/sar_cosim.sv rtl/sar_logic.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -Wno-timescale -o $@ benches/sar_cosim.sv rtl/sar_logic.sv
 
-sim: rtl
-	$(PYTHON) -m sartools.sine_bench --process $(CORNER) --temp $(TEMP) --vdd $(VDD)
+# the whole converter on the extracted DAC, drawn and extracted first when missing
+EXTRACTED_DAC := build/extracted/dac_half.spice
+sim: rtl $(EXTRACTED_DAC)
+	$(PYTHON) -m sartools.sine_bench --process $(CORNER) --temp $(TEMP) --vdd $(VDD) --dac-netlist $(EXTRACTED_DAC)
+
+$(EXTRACTED_DAC): layout/dac_half.tcl spice/dac_half.spice
+	$(MAKE) layout-gds
+	signoff extract signoff/dac_half.toml dac_half
 
 trim: rtl
 	$(PYTHON) -m sartools.trim_bench --seed $(SEED) --bridge

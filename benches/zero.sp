@@ -61,6 +61,7 @@ xadc vinp vinn smp lrst shrt cclk
 .control
 save v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

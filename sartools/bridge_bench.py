@@ -55,6 +55,7 @@ def main(argv=None):
         session.load(deck)
         flips = bridge_search(tester)
         fit = BridgeFit(flip_differences(flips))
+        counts = session.statistics()
     except (SimulationError, TrimError) as error:
         failure = error
     else:
@@ -74,6 +75,8 @@ def main(argv=None):
     if failure:
         print(f"bridge bench failed: {failure}", file=sys.stderr)
         return 1
+    for figure_name, count in counts.items():
+        print(f"{figure_name} = {count}")
     # The error before trim is taken at code 3, which every converter deck holds.
     print("\n".join(bridge_figures(fit)), flush=True)
 

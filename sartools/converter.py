@@ -43,15 +43,16 @@ def level(bit):
     return "{vdd}" if bit else "0"
 
 
-def converter_lines(corner, vinp, vinn, ctrim=16, btrim=3, test_mode=0, folder=None):
+def converter_lines(corner, vinp, vinn, ctrim=16, btrim=3, test_mode=0, folder=None, dac_netlist=None):
     """Deck lines of the converter, its sequencer and the bench around it.
 
     vinp and vinn are the source specifications of the two input generators,
     each of which feeds its pin through 50 ohm with 5 pF at the pin. A batch
-    run passes its folder, from which the sequencer is named.
+    run passes its folder, from which the sequencer is named. Outside
+    sign-off, dac_netlist names an extracted dac_half for both halves.
     """
     lines = [f"* converter at {corner.name}"]
-    lines += header_lines(corner)
+    lines += header_lines(corner, None if corner.signed_off else dac_netlist)
     lines += [
         f".include {ROOT}/spice/adc.spice",
         f".include {ROOT}/benches/sequencer.spice",

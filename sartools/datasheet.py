@@ -29,6 +29,8 @@ SOURCES = {
     "flow": "routed sequencer",
 }
 SCHEMATIC = "schematic"
+# figures of the sine bench that set the model against the transistors
+MODEL_AGAINST_TRANSISTORS = ("sine.enob_model", "sine.enob_delta_bits", "sine.codes_differing")
 
 
 class DatasheetError(RuntimeError):
@@ -100,7 +102,7 @@ def performance_table(values, figures):
         spread = f"{number(min(samples))} to {number(max(samples))} ({len(samples)})" if samples else ""
         bench = figure.split(".")[0]
         source = SOURCES.get(bench, SCHEMATIC)
-        if figure.endswith("_model") or "delta" in figure:
+        if figure in MODEL_AGAINST_TRANSISTORS:
             source = "model against transistors, extracted DAC"
         stretch = " (stretch)" if spec.get("stretch") and "stretch" not in about else ""
         lines.append(f"| {about}{stretch} | {limit_text(spec)} | {values[row][0][2]} | "

@@ -27,6 +27,8 @@ RUN_STATISTICS = {
     "rejected_points": "Rejected timepoints",
     "iterations": "Transient iterations",
 }
+# ngspice times its analysis in CPU seconds of its own process
+ANALYSIS_TIME = r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$"
 
 FAILURE_PATTERNS = [
     r"^\s*Error(?!: time reversal \(.*\) in Icarus Shim VPI!$)",
@@ -79,6 +81,20 @@ def corner_from_environment(process="tt", vdd=1.2, temp=27.0, seed=0):
     return Corner(name=name, process=process, vdd=vdd, temp=temp, seed=seed)
 
 
+def tool_environment():
+    """The environment for tools that take TEMP or TMP as their temporary folder.
+
+    A corner's temperature given as TEMP=105 can reach the environment, where
+    iverilog would look for a folder named 105, so a value that names no
+    folder is dropped.
+    """
+    environment = dict(os.environ)
+    for name in ("TEMP", "TMP"):
+        if name in environment and not os.path.isdir(environment[name]):
+            del environment[name]
+    return environment
+
+
 def kit_models():
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice"
     if not root.is_dir():
@@ -86,8 +102,12 @@ def kit_models():
     return root
 
 
-def header_lines(corner):
-    """Model and cell lines that open every deck of this corner."""
+def header_lines(corner, dac_netlist=None):
+    """Model and cell lines that open every deck of this corner.
+
+    Outside sign-off, dac_netlist names an extracted dac_half that stands in
+    for its schematic.
+    """
     if corner.signed_off:
         return [f".include {corner.header}", f".include {corner.netlist}"]
 
@@ -106,18 +126,21 @@ def header_lines(corner):
         f".param vrefp={corner.vrefp:g}",
     ]
     lines += [f".include {ROOT}/spice/{cell}.spice" for cell in LEAF_CELLS]
+    if dac_netlist:
+        # the extraction is flat, so it replaces the schematic file whole
+        lines[lines.index(f".include {ROOT}/spice/dac_half.spice")] = f".include {Path(dac_netlist).resolve()}"
     return lines
 
 
 def write_spiceinit(folder):
     """Load the kit's compact models when signoff has not set them up."""
     if os.environ.get("SPICE_USERINIT_DIR"):
-        return dict(os.environ)
+        return tool_environment()
     osdi = kit_models() / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck"]
     lines += [f"osdi {osdi / name}" for name in OSDI_MODELS]
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
-    environment = dict(os.environ)
+    environment = tool_environment()
     environment["SPICE_USERINIT_DIR"] = str(folder)
     return environment
 
@@ -166,6 +189,14 @@ def run_statistics(text):
         if found:
             figures[name] = int(found.group(1))
     return figures
+
+
+def analysis_seconds(text):
+    """The CPU time of the analyses of a log that ran rusage."""
+    found = re.findall(ANALYSIS_TIME, text, flags=re.MULTILINE)
+    if not found:
+        raise SimulationError("the log holds no analysis time from rusage")
+    return float(found[-1])
 
 
 def sequencer_model(folder=None, root=ROOT):

@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .deck import ROOT
+from .deck import ROOT, tool_environment
 
 SOURCES = ["benches/logic_tb.sv", "model/sar_adc_model.sv", "rtl/sar_logic.sv"]
 FIGURES = ["failures", "reset_unknown_outputs"]
@@ -51,14 +51,15 @@ def main():
     compiled = folder / "logic_tb.vvp"
     sources = [str(ROOT / source) for source in SOURCES]
     build = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(compiled)] + sources,
-                           capture_output=True, text=True)
+                           capture_output=True, text=True, env=tool_environment())
     if build.returncode != 0 or build.stderr.strip():
         print(build.stdout + build.stderr, file=sys.stderr)
         print("logic bench failed: the sources did not compile cleanly", file=sys.stderr)
         return 1
 
     # run it, the bench stops itself after a fixed number of conversions
-    run = subprocess.run(["vvp", "-n", str(compiled)], cwd=folder, capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", str(compiled)], cwd=folder, capture_output=True, text=True,
+                         env=tool_environment())
     cpu = os.times()
     (folder / "logic.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:

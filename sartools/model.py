@@ -17,6 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from . import converter
+from .deck import tool_environment
 from .sinefit import fit_sine
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -65,7 +66,7 @@ def compile_model(folder):
     image = Path(folder).resolve() / "model_tb.vvp"
     result = subprocess.run(
         ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image)] + [str(path) for path in SOURCES],
-        capture_output=True, text=True,
+        capture_output=True, text=True, env=tool_environment(),
     )
     if result.returncode != 0 or not image.is_file():
         raise ModelError(f"iverilog failed: {result.stderr.strip()}")
@@ -88,7 +89,8 @@ def run_driver(folder, plusargs, parameters=None, parameter_file=None):
         path.write_text(parameter_text(parameters))
         arguments.append(f"+params={path}")
     arguments += [f"+{name}={value}" for name, value in plusargs.items()]
-    result = subprocess.run(["vvp", "-n", str(image)] + arguments, capture_output=True, text=True, cwd=folder)
+    result = subprocess.run(["vvp", "-n", str(image)] + arguments, capture_output=True, text=True, cwd=folder,
+                            env=tool_environment())
     text = result.stdout + result.stderr
     if result.returncode != 0 or "FATAL" in text or "ERROR" in text:
         raise ModelError(f"model run failed: {text.strip()[-800:]}")

@@ -54,13 +54,7 @@ def bits_of(code, width):
 
 def block_header(corner, dac_netlist=None):
     """Deck header; outside sign-off an extracted dac_half may stand in for the schematic."""
-    lines = header_lines(corner)
-    if dac_netlist and not corner.signed_off:
-        schematic = f".include {ROOT}/spice/dac_half.spice"
-        if schematic not in lines:
-            raise BlockError("the deck header does not include the dac_half schematic")
-        lines[lines.index(schematic)] = f".include {Path(dac_netlist).resolve()}"
-    return lines
+    return header_lines(corner, None if corner.signed_off else dac_netlist)
 
 
 def pins(names, levels):
@@ -69,7 +63,7 @@ def pins(names, levels):
 
 # DAC weights
 
-def dac_deck(corner, ctrim=CTRIM_IN_USE, dac_netlist=None):
+def dac_deck(corner, ctrim=CTRIM_IN_USE, dac_netlist=None, codes=tuple(range(BRIDGE_CODES))):
     """AC steps of the top-plate difference per volt on each group's bottom plates, at every bridge code.
 
     Both DAC halves sit on the comparator as in the converter. Each group in
@@ -133,7 +127,7 @@ def dac_deck(corner, ctrim=CTRIM_IN_USE, dac_netlist=None):
             f"xswitch_{side} pin_{side} top_{side} smp vsw 0 bootstrap_switch",
         ]
     lines += ["", ".control"]
-    for code in range(BRIDGE_CODES):
+    for code in codes:
         lines.append(f"* bridge code {code}")
         for bit, level in zip((2, 1, 0), bits_of(code, 3)):
             lines.append(f"alter vbtrim{bit} dc = {vdd * level:g}")
@@ -163,16 +157,16 @@ def dac_deck(corner, ctrim=CTRIM_IN_USE, dac_netlist=None):
     return "\n".join(lines) + "\n"
 
 
-def read_dac(log):
+def read_dac(log, codes=tuple(range(BRIDGE_CODES))):
     weights = {}
-    for code in range(BRIDGE_CODES):
+    for code in codes:
         for group in GROUPS:
             value = figure(log, f"weight_{group}_b{code}")
             if not 0 < value < 1:
                 raise BlockError(f"weight of {group} at bridge code {code} is {value}, outside 0 to 1")
             weights[group, code] = value
-    top = [figure(log, f"c_top_b{code}") for code in range(BRIDGE_CODES)]
-    if not all(100e-15 < value < 10e-12 for value in top):
+    top = {code: figure(log, f"c_top_b{code}") for code in codes}
+    if not all(100e-15 < value < 10e-12 for value in top.values()):
         raise BlockError(f"top-plate capacitance {top} is implausible")
     return weights, top
 
@@ -475,7 +469,7 @@ def ktc_v_rms(capacitance, temp_c):
 @dataclass
 class Blocks:
     weights: dict
-    c_top: list
+    c_top: dict
     trip: dict
     noise: dict
     switch: dict
@@ -490,7 +484,7 @@ class Blocks:
     def model_parameters(self):
         """Parameters for sartools.model at the comparator code in use."""
         parameters = {f"weight_{group}_b{code}": self.weights[group, code]
-                      for code in range(BRIDGE_CODES) for group in GROUPS}
+                      for code in self.c_top for group in GROUPS}
         parameters.update({
             "sample_gain": self.switch["gain"],
             "sample_delay_s": self.switch["delay_s"],
@@ -525,21 +519,24 @@ def timed_run(deck_text, name, folder, cpu):
     return log
 
 
-def run_dac(corner, folder, cpu, dac_netlist=None):
-    log = timed_run(dac_deck(corner, dac_netlist=dac_netlist), "dac_weights", folder, cpu)
-    return read_dac(log)
+def run_dac(corner, folder, cpu, dac_netlist=None, codes=tuple(range(BRIDGE_CODES))):
+    log = timed_run(dac_deck(corner, dac_netlist=dac_netlist, codes=codes), "dac_weights", folder, cpu)
+    return read_dac(log, codes)
 
 
-def run_blocks(corner, folder, ctrim=CTRIM_IN_USE, on_weights=None, dac_netlist=None):
+def run_blocks(corner, folder, ctrim=CTRIM_IN_USE, on_weights=None, dac_netlist=None,
+               codes=tuple(range(BRIDGE_CODES))):
     """Every block run of the model at one corner, one ngspice run after another.
 
     on_weights, when given, is called with the DAC results as soon as they are in.
     dac_netlist, outside sign-off, is an extracted dac_half for the DAC run.
+    codes are the bridge codes whose DAC weights are taken; a record at the
+    held code needs that code alone.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cpu = {}
-    weights, c_top = run_dac(corner, folder, cpu, dac_netlist)
+    weights, c_top = run_dac(corner, folder, cpu, dac_netlist, codes)
     if on_weights:
         on_weights(weights, c_top)
     trip = read_comparator_trip(timed_run(comparator_trip_deck(corner, ctrim), "comparator_trip", folder, cpu), ctrim)
@@ -549,8 +546,8 @@ def run_blocks(corner, folder, ctrim=CTRIM_IN_USE, on_weights=None, dac_netlist=
         switch = read_switch(read_table(folder / "switch.dat"))
     except WaveError as error:
         raise BlockError(str(error)) from error
-    # the sampling capacitance is that of the middle bridge code
-    ktc = ktc_v_rms(c_top[3], corner.temp)
+    # the sampling capacitance is that of the middle bridge code, or of the one code run
+    ktc = ktc_v_rms(c_top.get(3, next(iter(c_top.values()))), corner.temp)
     return Blocks(weights, c_top, trip, noise, switch, ktc, cpu)
 
 

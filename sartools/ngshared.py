@@ -4,7 +4,7 @@ import ctypes
 import re
 from pathlib import Path
 
-from .deck import FAILURE_PATTERNS, SimulationError
+from .deck import FAILURE_PATTERNS, SimulationError, run_statistics
 
 PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 STATUS = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
@@ -114,6 +114,15 @@ class Session:
             raise SimulationError(f"the run stopped at {reached:.6e} s, not at {time:.6e} s")
 
     started = False
+
+    def statistics(self):
+        """Time points and iterations of the transient so far, by figure name."""
+        first = len(self.lines)
+        self.command("rusage all")
+        figures = run_statistics("\n".join(self.lines[first:]))
+        if not figures:
+            raise SimulationError("rusage printed no transient counts")
+        return figures
 
     def close(self):
         self.log.close()

@@ -25,10 +25,11 @@ BRIDGE_CODE_FILE = ROOT / "trim" / "bridge_code.txt"
 CODE_TOLERANCE = 1
 
 
-def sine_deck(corner, ctrim, btrim, folder=None, reltol=None):
+def sine_deck(corner, ctrim, btrim, folder=None, reltol=None, dac_netlist=None, largest_step=None, xtrtol=None):
     vinp = f"sin({COMMON_MODE} {PEAK_PER_SIDE} {INPUT_HZ:.8g})"
     vinn = f"sin({COMMON_MODE} {-PEAK_PER_SIDE} {INPUT_HZ:.8g})"
-    lines = converter.converter_lines(corner, vinp, vinn, ctrim=ctrim, btrim=btrim, folder=folder)
+    lines = converter.converter_lines(corner, vinp, vinn, ctrim=ctrim, btrim=btrim, folder=folder,
+                                      dac_netlist=dac_netlist)
     if reltol:
         lines.append(f".options reltol={reltol:g}")
 
@@ -36,10 +37,14 @@ def sine_deck(corner, ctrim, btrim, folder=None, reltol=None):
     saved = ["v(valid)"] + [f"v({bit})" for bit in converter.DATA_BITS]
     saved += ["v(smp)", "v(xadc.vcm)", "v(xadc.topp)", "v(xadc.topn)", "i(vdd)", "i(vref)"]
     lines += [
-        f".tran 1n {stop:.6g} uic",
+        f".tran 1n {stop:.6g} 0 {largest_step:g} uic" if largest_step else f".tran 1n {stop:.6g} uic",
         "",
         ".control",
         "save " + " ".join(saved),
+    ]
+    if xtrtol:
+        lines.append(f"set xtrtol={xtrtol}")
+    lines += [
         "run",
         "rusage all",
         "set wr_singlescale",
@@ -67,14 +72,16 @@ def measure(table, corner):
     return record, fit, power, vcm_error, vcm_mean
 
 
-def model_record(corner, folder, ctrim, btrim):
+def model_record(corner, folder, ctrim, btrim, dac_netlist=None):
     """The model's record of the same sine, noise off, from block runs at this corner.
 
     The model samples the bench's differential source sine at its own sampling
     instants, so the sampling error is the switch run's and not the
     transistor run's.
     """
-    parameters = run_blocks(corner, folder / "blocks", ctrim=ctrim).model_parameters()
+    # the record needs the DAC weights at the held bridge code alone
+    blocks = run_blocks(corner, folder / "blocks", ctrim=ctrim, dac_netlist=dac_netlist, codes=(btrim,))
+    parameters = blocks.model_parameters()
     sine = {"sine": (2 * PEAK_PER_SIDE, INPUT_HZ, 0.0, 0.0)}
     codes = run_model(parameters, sine, WARM_UP + RECORD, noise=False, ctrim=ctrim, btrim=btrim,
                       first_edge=converter.FIRST_EDGE, reset_release=converter.RESET_RELEASE,
@@ -90,6 +97,9 @@ def main(argv=None):
     parser.add_argument("--ctrim", type=int, default=16)
     parser.add_argument("--btrim", type=int, help="bridge code in place of the committed one")
     parser.add_argument("--reltol", type=float, help="reltol of the transistor run, for a reference run")
+    parser.add_argument("--dac-netlist", help="an extracted dac_half to simulate outside sign-off")
+    parser.add_argument("--largest-step", type=float, help="largest time step in seconds, for a reference run")
+    parser.add_argument("--xtrtol", type=int, help="truncation tolerance with the sequencer in the circuit")
     arguments = parser.parse_args(argv)
 
     corner = corner_from_environment(arguments.process, arguments.vdd, arguments.temp)
@@ -103,9 +113,22 @@ def main(argv=None):
         print(f"sine bench failed: {error}", file=sys.stderr)
         return 1
     print(f"bridge code {btrim}" + (" given by hand" if arguments.btrim is not None else ", the committed one"))
+    if corner.signed_off:
+        dac_netlist = None
+        print(f"DAC halves from the sign-off netlist {corner.netlist}")
+    elif arguments.dac_netlist:
+        dac_netlist = Path(arguments.dac_netlist).resolve()
+        if not dac_netlist.is_file():
+            print(f"sine bench failed: no extracted DAC at {dac_netlist}", file=sys.stderr)
+            return 1
+        print(f"DAC halves extracted, from {dac_netlist}")
+    else:
+        dac_netlist = None
+        print("DAC halves from the dac_half schematic")
 
     deck = folder / "sine.sp"
-    deck.write_text(sine_deck(corner, arguments.ctrim, btrim, folder, arguments.reltol))
+    deck.write_text(sine_deck(corner, arguments.ctrim, btrim, folder, arguments.reltol, dac_netlist,
+                              arguments.largest_step, arguments.xtrtol))
     try:
         log = run_ngspice(deck, folder)
         table = read_table(folder / "sine.dat")
@@ -122,7 +145,7 @@ def main(argv=None):
     # run the blocks and the model on the same sine
     print("model of the same record ...", flush=True)
     try:
-        model_codes = model_record(corner, folder, arguments.ctrim, btrim)
+        model_codes = model_record(corner, folder, arguments.ctrim, btrim, dac_netlist)
         model_fit = fit_sine(model_codes, CYCLES_IN_RECORD)
     except (SimulationError, BlockError, ModelError, WaveError, RecordError) as error:
         print(f"sine bench failed in the model: {error}", file=sys.stderr)

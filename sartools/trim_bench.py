@@ -212,6 +212,7 @@ def main(argv=None):
             flips = bridge_search(tester)
             print("\n".join(flip_figures(flips)))
             fit = BridgeFit(flip_differences(flips))
+        counts = session.statistics()
     except (SimulationError, TrimError) as error:
         failure = error
     else:
@@ -237,6 +238,8 @@ def main(argv=None):
     print(f"cosim_reversals = {shim_reversals((folder / 'shim.log').read_text())}")
     # ngspice runs inside this process, so its CPU time is this process's
     print(f"cpu_s = {time.process_time():.1f}")
+    for figure_name, count in counts.items():
+        print(f"{figure_name} = {count}")
     return 0
 
 

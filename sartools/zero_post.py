@@ -4,6 +4,7 @@ import os
 import sys
 from pathlib import Path
 
+from .deck import RUN_STATISTICS as RUN_FIGURES, SimulationError, analysis_seconds, run_statistics
 from .waves import WaveError, read_codes, read_table
 
 BITS = [f"v(d{bit})" for bit in range(9, -1, -1)]
@@ -35,10 +36,18 @@ def main():
     try:
         codes, _ = read_codes(read_table(folder / "zero.dat"), BITS, "v(valid)", supply)
         worst = code_delta(list(codes))
-    except WaveError as error:
+        log = (folder / "run.log").read_text(errors="replace")
+        counts = run_statistics(log)
+        if set(counts) != set(RUN_FIGURES):
+            raise SimulationError(f"the deck's log gave {sorted(counts)} of the transient counts")
+        cpu = analysis_seconds(log)
+    except (WaveError, SimulationError, OSError) as error:
         print(f"zero bench failed: {error}", file=sys.stderr)
         return 1
     print(f"code_delta_lsb = {worst:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
+    for name, count in counts.items():
+        print(f"{name} = {count}")
     return 0
 
 

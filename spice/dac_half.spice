@@ -98,8 +98,9 @@ xcd_1 lsb bd cap_cmim w=4u l=4u
 * changes the gain.
 * The floating trim plates couple to the LSB plates, so the trim steps are
 * uneven (0.75 LSB between codes 3 and 4) and a line fitted over the 8 codes
-* lands about 0.2 code above the best one. The bridge is 0.3 LSB smaller
-* than the middle-code size to put the best code, 3, under the fitted crossing.
+* lands about 0.2 code above the best one. The bridge is drawn 0.35 fF smaller
+* than the middle-code size, which moved the bridge error by +0.27 LSB in the
+* AC run of the extraction and puts the best code, 3, under the fitted crossing.
 xcb lsb top cap_cmim w=4.35u l=4.35u ; 29.1 fF, 1.18 C
 
 * bridge trim, shunt capacitors on the LSB node

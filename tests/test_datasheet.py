@@ -110,3 +110,17 @@ def test_the_plots_are_drawn_from_a_run_and_model_records(tmp_path):
     written = plot_all(run, model, tmp_path / "plots")
     assert len(written) == 5
     assert all(path.stat().st_size > 1000 for path in written.values())
+
+
+def test_the_offset_mode_row_is_transistors_alone_and_the_agreement_row_is_not(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,source\n"
+                    "tm_offset_agreement,tt,0.5,LSB,extracted\n"
+                    "model_agreement,tt,0.12,bits,extracted\n")
+    figures = {
+        "tm_offset_agreement": ("zero.code_delta_lsb", "Offset-mode code", {"max": 1}),
+        "model_agreement": ("sine.enob_delta_bits", "Model against transistors", {"max": 0.3}),
+    }
+    table = performance_table(read_values(path), figures).splitlines()
+    assert table[2].endswith("| transistors, extracted DAC |")
+    assert table[3].endswith("| model against transistors, extracted DAC |")

@@ -1,6 +1,6 @@
 import pytest
 
-from sartools.deck import SimulationError, run_statistics, sequencer_model
+from sartools.deck import SimulationError, analysis_seconds, run_statistics, sequencer_model
 
 
 def compiled_under(root):
@@ -50,3 +50,20 @@ def test_run_statistics_are_read_from_rusage():
     assert run_statistics(text) == {"time_points": 8409, "accepted_points": 6504, "rejected_points": 1905,
                                     "iterations": 27814}
     assert run_statistics("Note: Simulation executed from .control section\n") == {}
+
+
+def test_analysis_time_is_the_last_one_printed():
+    log = ("Total analysis time (seconds) = 12.5 \n"
+           "Transient timepoints = 10\n"
+           "Total analysis time (seconds) = 909.627\n")
+    assert analysis_seconds(log) == pytest.approx(909.627)
+
+
+def test_missing_analysis_time_fails():
+    with pytest.raises(SimulationError):
+        analysis_seconds("Total elapsed time (seconds) = 910.500\n")
+
+
+def test_garbled_analysis_time_fails():
+    with pytest.raises(SimulationError):
+        analysis_seconds("Total analysis time (seconds) = about ten\n")

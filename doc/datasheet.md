@@ -68,7 +68,7 @@ Every row of the specification at every corner. The corners are tt (1.2 V, 27 C)
 | Sine-fit ENOB, 32 conversions, 4 fixed mismatch seeds of every MOS and capacitor, extracted DAC | at least 8.5 | bits |  |  |  |  | 9.275 to 9.643 (4) | transistors, extracted DAC |
 | Power at 5 MS/s, analog supply plus Vrefp, logic excluded | at most 200 | uW | 81.94 |  |  |  |  | transistors, extracted DAC |
 | Comparator offset magnitude after the 5-bit trim search, 20 mismatch seeds | at most 1.95 | mV |  |  |  |  | 0.0312 to 1.281 (20) | transistors, extracted DAC |
-| Offset test-mode code against the code for zero differential input | at most 1 | LSB | 0.5 | 0 | 0 | 0 |  | model against transistors, extracted DAC |
+| Offset test-mode code against the code for zero differential input | at most 1 | LSB | 0.5 | 0 | 0 | 0 |  | transistors, extracted DAC |
 | DNL at each LSB-array rollover after bridge trim, model with extracted DAC weights | at most 0.5 | LSB | 0.3105 | 0.2835 | 0.285 | 0.3434 |  | model, extracted DAC weights |
 | VCM buffer phase margin with its decoupling capacitor and DAC load, schematic | at least 50 | deg | 74.82 | 76.53 | 77.26 | 73.98 |  | schematic |
 | Model with noise off against transistors, ENOB difference | at most 0.3 | bits | 0.1246 | 0.0151 | 0.2557 | 0.111 |  | model against transistors, extracted DAC |
