@@ -30,6 +30,11 @@ def sine_deck(corner, ctrim, btrim, folder=None, reltol=None, dac_netlist=None, 
     vinn = f"sin({COMMON_MODE} {-PEAK_PER_SIDE} {INPUT_HZ:.8g})"
     lines = converter.converter_lines(corner, vinp, vinn, ctrim=ctrim, btrim=btrim, folder=folder,
                                       dac_netlist=dac_netlist)
+    if xtrtol:
+        # the reference run's truncation tolerance takes the place of the converter's
+        options = f"xtrtol={converter.TRUNCATION_TOLERANCE}"
+        lines = [line.replace(options, f"xtrtol={xtrtol}") if line.startswith(".options") else line
+                 for line in lines]
     if reltol:
         lines.append(f".options reltol={reltol:g}")
 
@@ -42,8 +47,6 @@ def sine_deck(corner, ctrim, btrim, folder=None, reltol=None, dac_netlist=None, 
         ".control",
         "save " + " ".join(saved),
     ]
-    if xtrtol:
-        lines.append(f"set xtrtol={xtrtol}")
     lines += [
         "run",
         "rusage all",
