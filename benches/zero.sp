@@ -52,7 +52,7 @@ xadc vinp vinn smp lrst shrt cclk
 + upn9 upn8 upn7 upn6 upn5 upn4 upn3 upn2 upn1 upn0 ctrim4 ctrim3 ctrim2 ctrim1 ctrim0 btrim2 btrim1 btrim0
 + outp outn vrefp ibias vdd 0 adc
 
-.options method=gear reltol=1e-3 xtrtol=3
+.options method=gear reltol=1e-3
 * The largest step is held at 100 ps, as in the trim bench's deck: with
 * ngspice's own step control this deck stopped at ss_cold with "timestep too
 * small" at an input switch's isolated well during the ramp.

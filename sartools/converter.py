@@ -21,11 +21,6 @@ FIRST_START = FIRST_EDGE + (int((RESET_RELEASE - FIRST_EDGE) / PERIOD) + 1) * PE
 
 DATA_BITS = [f"d{bit}" for bit in range(9, -1, -1)]
 
-# XSPICE parts make ngspice cut its truncation tolerance from 7 to 1 for the
-# whole circuit. 3 takes about 30% fewer time points and moved no code of the
-# sine bench at tt against the run at 1.
-TRUNCATION_TOLERANCE = 3
-
 # With ngspice's own step control the converter decks stopped with "timestep
 # too small" at a diode of an input switch's isolated well: during the supply
 # ramp (zero at ss_cold, trim at one seed), during a conversion (sine at ss,
@@ -111,7 +106,7 @@ def converter_lines(corner, vinp, vinn, ctrim=16, btrim=3, test_mode=0, folder=N
         "xadc vinp vinn smp lrst shrt cclk",
         f"+ {park} {up} {upn} {trims} outp outn vrefp ibias vdd 0 adc",
         "",
-        f".options method=gear reltol=1e-3 xtrtol={TRUNCATION_TOLERANCE}",
+        ".options method=gear reltol=1e-3",
     ]
     return lines
 

@@ -31,10 +31,7 @@ def sine_deck(corner, ctrim, btrim, folder=None, reltol=None, dac_netlist=None, 
     lines = converter.converter_lines(corner, vinp, vinn, ctrim=ctrim, btrim=btrim, folder=folder,
                                       dac_netlist=dac_netlist)
     if xtrtol:
-        # the reference run's truncation tolerance takes the place of the converter's
-        options = f"xtrtol={converter.TRUNCATION_TOLERANCE}"
-        lines = [line.replace(options, f"xtrtol={xtrtol}") if line.startswith(".options") else line
-                 for line in lines]
+        lines.append(f".options xtrtol={xtrtol}")
     if reltol:
         lines.append(f".options reltol={reltol:g}")
 
