@@ -314,6 +314,81 @@ simulations on eight cores the deck's own 30-minute limit on ngspice stopped
 them. The deck runner has no wall-clock limit now, and signoff bounds the sine
 bench at 75 minutes.
 
+Simulation cost
+---------------
+
+The figures of this section come from signoff sim runs and runs by hand of
+the converter decks with the extracted DAC, on an 8-core machine with six to
+eight runs sharing the cores, unless another run is named.
+
+**The sine bench's time goes into device evaluation.** In a sine run at
+ss, 1.32 V, -40 C on commit b2c6a5e, ngspice's rusage gave 2267 s of matrix
+load against 215 s of factoring and 40 s of solving in a 2637 s transient. At
+tt on commit bb5309d the run took 910 s of CPU time for 90,904 time points
+(21,488 of them rejected) and 302,193 Newton iterations on 2749 equations,
+with 86% of the time in the matrix load. About 158 points are accepted in
+each clock cycle, with a median step of 23 ps, gathered after the rising and
+falling clock edges. Decks of 1.3 us at tt, run by hand, took 54,105
+iterations as built, 29,488 with the comparator clock held off, 41,427 with
+every DAC switch parked and 48,625 with the input switches held: the
+comparator's decisions take about 45% of the iterations, the DAC switching
+about 23% and the sampling about 10%. The cure therefore lies in fewer devices
+and fewer iterations, not in the matrix solver.
+
+**The extraction split every DAC switch into 2 um fingers.** The layout
+script drew each switch device as fingers of at most 2 um, so an extracted
+half held 248 MOS devices against 175 in the schematic. Fingers of up to 4 um
+give 197 devices, with DRC, LVS and the extracted capacitances unchanged (top
+plate 56.03 fF, Cp,L 7.15 fF, LSB node to top plate 0.30 fF, worst group
+error 0.073 LSB; make layout on commit 36b73bf). The area grew from 24,477 to
+26,411 um2. A sine run at ss_hot now costs about 2.9 ms of CPU time for each
+Newton iteration against 4.4 ms before.
+
+**A looser truncation tolerance stopped the sine bench.** XSPICE parts make
+ngspice lower trtol from 7 to 1 for the whole circuit. On the DAC with 2 um
+fingers, xtrtol = 3 cut the iterations of the sine bench by 26% at tt and 28%
+at ss_hot, kept every code at tt and moved 2 codes by 1 LSB at ss_hot. On the
+DAC with 4 um fingers the same setting stopped the sine bench at tt with
+"timestep too small" at 5.818 us, and at ss, 1.32 V, -40 C at 0.849 us. At
+ss_hot it ran to the end, but its ENOB rose by 0.27 bit against the run at
+the default and the model agreement read 0.525 bit, over the 0.3 bit of its
+row. The tt deck stopped at the same instant with rshunt = 1e12 and with a
+transient iteration limit of 50. The decks keep ngspice's own choice.
+
+**The held time step stays (G3).** The zero, trim and bridge decks hold the
+largest step at 100 ps because the converter stopped with "timestep too
+small" at an input switch's isolated well. Three changes to how the well is
+tied were run against the cases that had stopped: the zero deck at ss_cold
+and trim seed 9 on the circuit of commit f9a0cdf, where both had stopped,
+and on the current circuit, and the sine bench at ss, 1.32 V, -40 C, all at
+ngspice's own step.
+
+- A 22 kohm rhigh resistor between the capacitor bottom and the well
+  terminal of the isolation, with the MOS bodies on the capacitor bottom.
+  Every case ran to the end (sine 9.44 bits at ss, 1.32 V, -40 C), with
+  1.287 V of stress at ff_hot. It was not kept, because the MOS bodies are
+  the p-well itself: no resistor can be drawn between them and the well's
+  junction.
+- The same resistor with the bodies of the switch, follower, short and latch
+  behind it on the well. The zero deck at ss_cold on commit f9a0cdf stopped
+  at 1.264 us and the sine bench at ss, 1.32 V, -40 C at 1.449 us, both at
+  the inner diode of the well; trim seed 9 ran to the end on both circuits.
+- The deep n-well tied to the p-well on the capacitor bottom, so that the
+  well's junction never moves. The zero deck and trim seed 9 ran to the end
+  on both circuits, but the sine bench at ss, 1.32 V, -40 C stopped at
+  0.618 us at the deep n-well's junction to the substrate.
+
+The stops name whichever diode of the isolation sits on the capacitor
+bottom, but the isolation is not their cause: the tt deck of the truncation
+test above, run with both isolations removed, stopped at 0.664 us with no
+device named. Just before the stop at 5.818 us the kit's resistor model
+warned of trial voltages beyond its range in every resistor of the switch
+supply, whose rail is the isolation's deep n-well, so the Newton trials leave
+the rails before the step collapses. The circuit keeps its well tied as
+before, and the zero, trim and bridge decks keep the held step. At the same
+settings otherwise, trim seed 9 took 179 s of CPU time at its own step and
+272 s with the held step.
+
 Bridge trim
 -----------
 

@@ -5,8 +5,12 @@ The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases by hand and reported only faults that they could
 show. A second reading of the plan added S1 to S3. The table keeps each finding,
 its severity, the fix and the test or run that covers it. A review of the first
-circuit added F1 to F9, a review of the plan change P1 to P5, and a review of
-the input switches' shunt supply W1 to W3. The figures
+circuit added F1 to F9, a review of the plan change P1 to P5, a review of
+the input switches' shunt supply W1 to W3, a review of the built
+specification G1 to G8, a review of the next plan G9 to G13, and runs of the
+built circuit outside the project's own cases G14 and G15. A finding whose
+fix belongs to later work names that work and stands in the pending list
+until it is done. The figures
 come from signoff sim and make runs of this work, each marked schematic or
 extracted. 
 
@@ -300,3 +304,125 @@ extracted.
        -40 C with bcs passives.
      - switch_supply deck at the 22 crossings and the review's own run at
        ff, -40 C, wcs.
+   * - G1
+     - An off bridge-trim plate floats next to the 8C, 4C and 2C bottom
+       plates and carries a share of their steps onto the LSB node: steps of
+       0.75 LSB between codes 3 and 4 against about 0.45 LSB elsewhere, and
+       0.31 to 0.34 LSB of rollover DNL at the held code.
+     - high
+     - Not built yet: the trim issue shields every trim bottom plate from
+       the switching plates with its switch at ground (G9) and recentres the
+       bridge.
+     - Nothing yet; the model bench's trim steps at every corner and
+       sndr_model will cover it. Listed in the pending list.
+   * - G2
+     - CI took 105 of its 120 minutes: 8 sine runs at 1774 to 1928 s of CPU
+       time, 20 trim seeds at 588 to 636 s, the bridge search at 1367 s.
+     - high
+     - Measured first (see the design notes, simulation cost): the time goes
+       into device evaluation at each Newton iteration. The DAC switches are
+       drawn in fingers of up to 4 um, which cuts the extracted devices of a
+       half from 248 to 197. A looser truncation tolerance stopped the sine
+       bench and was not kept.
+     - Every converter bench prints its CPU time, time points and Newton
+       iterations, the zero deck too, and the README's CPU table gives the
+       clean-clone CI run's wall and CPU time. The budgets that are still
+       missed stand in the pending list.
+   * - G3
+     - The zero, trim and bridge decks hold a 100 ps step because the
+       converter stops with "timestep too small" at the input switch's
+       isolated well.
+     - medium
+     - Not found. Three ways of tying the well were run against the cases
+       that had stopped; one could not be drawn and two still stopped (design
+       notes, the held time step). A run with the isolation removed stopped
+       as well, so the well is where the stop is named, not its cause. The
+       held step stays.
+     - The runs in the design notes. Listed in the pending list.
+   * - G4
+     - The model samples about 0.3 ns away from the transistors at slow
+       process, so 17 and 20 of the 32 codes differ by more than 1 LSB at
+       ss_cold and ss_hot.
+     - medium
+     - Not built yet: the trim issue takes the model's sampling delay and
+       gain from the smp path that the transistors see.
+     - enob_delta_bits and codes_differing of the sine bench at every corner
+       will cover it. Listed in the pending list.
+   * - G5
+     - Power doubled to 82 uW at tt with no breakdown by block.
+     - medium
+     - Not built yet: the power issue prints the power of each block and
+       meets 60 uW at tt.
+     - Listed in the pending list.
+   * - G6
+     - The crossing table and the trim sweeps predate the circuit.
+     - medium
+     - Not built yet: both are rerun on the final circuit in the power
+       issue.
+     - Listed in the pending list.
+   * - G7
+     - make sim ran the schematic DAC, which no row uses.
+     - low
+     - make sim draws and extracts the DAC half when the extraction is
+       missing, runs the sine bench on it and prints which DAC it ran.
+     - make sim CORNER=ss TEMP=105 VDD=1.08 from a fresh clone (see G15).
+   * - G8
+     - The datasheet called the offset-mode row "model against
+       transistors", and the netlist called the bridge "0.3 LSB smaller".
+     - low
+     - The datasheet's source column reads "transistors, extracted DAC" for
+       the offset-mode row, and the netlist gives the 0.35 fF smaller bridge
+       and its +0.27 LSB shift in the AC run.
+     - A test of the datasheet's source column, and reading the netlist.
+   * - G9
+     - A trim plate held at a fixed potential loads the LSB node like an on
+       plate, so every code would weigh the same.
+     - high
+     - Not built yet: the trim issue keeps the switch at ground and shields
+       the plates.
+     - Listed in the pending list.
+   * - G10
+     - The isolated well cannot go: with the body on ground the boosted gate
+       sits 2.16 V above it.
+     - high
+     - The isolated well stays, and the held step stays until a remedy runs
+       the stopped cases at ngspice's own step.
+     - The bootstrap_switch deck's stress row at every corner, and the runs
+       of G3.
+   * - G11
+     - A 15 uW VCM line leaves no current for its pole or its kick.
+     - high
+     - Not built yet: the power issue sets the buffer's currents from the
+       pole ratio and the kick first.
+     - Listed in the pending list.
+   * - G12
+     - outp and outn cannot serve as the ready signal of asynchronous
+       timing.
+     - high
+     - Not built yet: the comparator gains a ready port before it is drawn.
+     - Listed in the pending list.
+   * - G13
+     - The drawn comparator's wiring would use the whole decision-time
+       margin.
+     - medium
+     - Not built yet: estimated wire loads before drawing the comparator.
+     - Listed in the pending list.
+   * - G14
+     - Both codes that bracket the offset flip read 511 or 512, so the
+       search's residual is one-sided, up to one step.
+     - low
+     - Not built yet: the trim issue prints the signed residual and its mean
+       over the 20 seeds.
+     - The trim bench already prints offset_after_signed_mv. Listed in the
+       pending list.
+   * - G15
+     - make sim CORNER=ss TEMP=105 VDD=1.08 stopped on a fresh clone,
+       because iverilog and Python took TEMP=105 as their folder for
+       temporary files.
+     - high
+     - The Makefile keeps TEMP out of the environment of the commands that
+       it runs, and the model build and the sequencer build drop a TEMP or
+       TMP that names no folder.
+     - tests/test_temperature_variable.py builds the sequencer and the model
+       with TEMP=105 in the environment, and make sim CORNER=ss TEMP=105
+       VDD=1.08 from a fresh clone.
