@@ -154,9 +154,9 @@ proc make_mos {kind width length fingers} {
     return $name
 }
 
-# Split a width into fingers of at most 4 um on the 10 nm grid.
+# Split a width into fingers of at most 2 um on the 10 nm grid.
 proc fingers {width} {
-    set count [expr {int(ceil($width / 4.0 - 1e-9))}]
+    set count [expr {int(ceil($width / 2.0 - 1e-9))}]
     while {abs(round($width / $count * 100.0) - $width / $count * 100.0) > 1e-6} {
         incr count
     }
