@@ -538,8 +538,19 @@ hold). The same deck, as signoff wrote it, with only
 its largest time step set to 100 ps, ran to the end by hand (ngspice alone,
 then the bench's own measurement on its table): 9.21 bits, SFDR 61.1 dB,
 98.4 uW, VCM 3.61 mV from its mean, 2100 s of analysis time. That figure
-comes from outside the bench's settings, so the crossing stands in the
-pending list.
+comes from outside the bench's settings.
+
+The circuit of commit b2c6a5e, whose DAC, switches and blocks are those of
+the current circuit, ran this crossing to the end at the bench's own settings
+in a run outside the project's cases (9.43 bits, 2575 s of CPU time; the
+design review, finding G3). On commit a175e3a, whose DAC switches were drawn
+in fingers of up to 4 um, a signoff sim run of the sine bench at ss_cold with
+the supply at 1.32 V (the same crossing: ss, wcs passives, -40 C) ran to the
+end as well: 9.32 bits, 99.1 uW, VCM 3.88 mV from its mean and 971 s of CPU
+time for the transistor run, while seven other runs shared the machine. The
+stop's cause is not mended (design notes, the held time step), so it may
+come back with other small changes. The other crossings were not rerun; the
+power issue reruns the table on the final circuit.
 
 .. list-table::
    :header-rows: 1
@@ -598,6 +609,12 @@ pending list.
      - 98.4
      - 3.61
      - 2100
+   * - ss_1v32_m40c, commit a175e3a (4 um fingers)
+     - 9.32
+     - 63.8
+     - 99.1
+     - 3.88
+     - 971
    * - ss_1v32_105c
      - 9.70
      - 65.2

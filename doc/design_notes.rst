@@ -335,33 +335,59 @@ comparator's decisions take about 45% of the iterations, the DAC switching
 about 23% and the sampling about 10%. The cure therefore lies in fewer devices
 and fewer iterations, not in the matrix solver.
 
-**The extraction split every DAC switch into 2 um fingers.** The layout
-script drew each switch device as fingers of at most 2 um, so an extracted
-half held 248 MOS devices against 175 in the schematic. Fingers of up to 4 um
-give 197 devices, with DRC, LVS and the extracted capacitances unchanged (top
-plate 56.03 fF, Cp,L 7.15 fF, LSB node to top plate 0.30 fF, worst group
-error 0.073 LSB; make layout on commit 36b73bf). The area grew from 24,477 to
-26,411 um2. A sine run at ss_hot now costs about 2.9 ms of CPU time for each
-Newton iteration against 4.4 ms before.
+**Wider fingers in the DAC switches saved 13% and were not kept.** The layout
+script draws each switch device as fingers of at most 2 um, so an extracted
+half holds 248 MOS devices against 175 in the schematic. Fingers of up to
+4 um gave 197 devices, with DRC, LVS and the extracted capacitances unchanged
+(top plate 56.03 fF, Cp,L 7.15 fF, LSB node to top plate 0.30 fF, worst
+group error 0.073 LSB; make layout on commit 36b73bf), but the area grew from
+24,477 to 26,411 um2. The converter held 546 MOS devices against 648, 16%
+fewer, and its eight sine runs in the clean-clone CI run on commit abc9151
+took 858 to 911 s of CPU time against 972 to 1043 s with 2 um fingers in the
+run on commit 1d1eef7, with the same iterations and the same two reference
+runs sharing the machine: about 13% less. The new parasitics also moved a few codes of the sine bench by 1 LSB,
+and since 32 codes hold only 16 independent quantisation errors (finding R7),
+the transistor ENOB rose from 9.27 to 9.52 bits at ff_hot and from 9.64 to
+9.91 bits at ss_hot, while the model's record did not change. The model
+agreement then read 0.362 bit at ff_hot, 0.525 bit at ss_hot and 0.445 bit
+at the third mismatch sample at tt, over the row's 0.3 bit (clean-clone CI run
+on commit abc9151, stopped after its sine runs). The switches are drawn in
+2 um fingers again, and the wider fingers can come back once the model's
+sampling instant is mended (finding G4) and the agreement no longer hangs on
+single codes.
 
 **A looser truncation tolerance stopped the sine bench.** XSPICE parts make
 ngspice lower trtol from 7 to 1 for the whole circuit. On the DAC with 2 um
 fingers, xtrtol = 3 cut the iterations of the sine bench by 26% at tt and 28%
 at ss_hot, kept every code at tt and moved 2 codes by 1 LSB at ss_hot. On the
 DAC with 4 um fingers the same setting stopped the sine bench at tt with
-"timestep too small" at 5.818 us, and at ss, 1.32 V, -40 C at 0.849 us. At
-ss_hot it ran to the end, but its ENOB rose by 0.27 bit against the run at
-the default and the model agreement read 0.525 bit, over the 0.3 bit of its
-row. The tt deck stopped at the same instant with rshunt = 1e12 and with a
-transient iteration limit of 50. The decks keep ngspice's own choice.
+"timestep too small" at 5.818 us, about 1.4 ns after a clock edge, and at
+ss, 1.32 V, -40 C at 0.849 us; at ss_hot it ran to the end with the codes of
+the run at the default. The tt deck, run by hand, stopped at the same instant
+with rshunt = 1e12 and with a transient iteration limit of 50, and ran to the
+end with xtrtol = 2 in 731 s against 882 s at the default. The decks keep
+ngspice's own choice.
+
+**The bench's own settings against a reference.** The sine bench ran at tt
+and at ss_hot with reltol = 1e-4 and a 10 ps largest step (runs by hand
+through signoff sim with the bench's --reltol, --largest-step and --xtrtol
+options, outside CI), on the circuit with 4 um fingers, and its codes were compared with the bench's own run (reltol = 1e-3,
+ngspice's own step) of the same circuit. At tt one code of 32 differs by 1 LSB
+and none by more, and the ENOB reads 9.546 against 9.605 bits of the
+reference, 0.059 bit apart. At ss_hot one code differs by 1 LSB and none by
+more, 9.906 against 9.901 bits. The reference runs took 5325 and 5184 s of
+CPU time against 882 and 842 s. The one code at tt moves the ENOB by more
+than the 0.05 bit that a new setting may cost; the settings are those that
+the converter decks already had, and none was taken in this work.
 
 **The held time step stays (G3).** The zero, trim and bridge decks hold the
 largest step at 100 ps because the converter stopped with "timestep too
 small" at an input switch's isolated well. Three changes to how the well is
 tied were run against the cases that had stopped: the zero deck at ss_cold
 and trim seed 9 on the circuit of commit f9a0cdf, where both had stopped,
-and on the current circuit, and the sine bench at ss, 1.32 V, -40 C, all at
-ngspice's own step.
+and on the later circuit (the first change on that of commit bb5309d, the
+other two on that of commit 36b73bf, whose DAC had 4 um fingers), and the
+sine bench at ss, 1.32 V, -40 C, all at ngspice's own step.
 
 - A 22 kohm rhigh resistor between the capacitor bottom and the well
   terminal of the isolation, with the MOS bodies on the capacitor bottom.
@@ -381,13 +407,15 @@ ngspice's own step.
 The stops name whichever diode of the isolation sits on the capacitor
 bottom, but the isolation is not their cause: the tt deck of the truncation
 test above, run with both isolations removed, stopped at 0.664 us with no
-device named. Just before the stop at 5.818 us the kit's resistor model
-warned of trial voltages beyond its range in every resistor of the switch
-supply, whose rail is the isolation's deep n-well, so the Newton trials leave
-the rails before the step collapses. The circuit keeps its well tied as
-before, and the zero, trim and bridge decks keep the held step. At the same
-settings otherwise, trim seed 9 took 179 s of CPU time at its own step and
-272 s with the held step.
+device named. The runs that stopped also carry warnings of the kit's
+resistor model about trial voltages beyond its range in the resistors of the
+switch supply, whose rail is the isolation's deep n-well; the run with
+rshunt = 1e12 had none of them and stopped at the same instant. The cause is
+not found. The circuit keeps its well tied as before, and the zero, trim and
+bridge decks keep the held step. Trim seed 9 took 179 s of CPU time at its
+own step with the third tie, and 272 s with the held step and the well tied
+as before (both with xtrtol = 3 and the DAC in 4 um fingers), so the held
+step costs the trim search about a third of its time.
 
 Bridge trim
 -----------

@@ -319,11 +319,13 @@ extracted.
      - CI took 105 of its 120 minutes: 8 sine runs at 1774 to 1928 s of CPU
        time, 20 trim seeds at 588 to 636 s, the bridge search at 1367 s.
      - high
-     - Measured first (see the design notes, simulation cost): the time goes
-       into device evaluation at each Newton iteration. The DAC switches are
-       drawn in fingers of up to 4 um, which cuts the extracted devices of a
-       half from 248 to 197. A looser truncation tolerance stopped the sine
-       bench and was not kept.
+     - Not reached. Measured first (see the design notes, simulation cost):
+       the time goes into device evaluation at each Newton iteration, 45% of
+       it in the comparator's decisions. DAC switches in 4 um fingers cut the
+       extracted devices of a half from 248 to 197 and the sine bench's CPU
+       time by about 13%, but took 8% more area and moved the model
+       agreement over its row at three runs, so they wait for the mend of G4. A looser truncation tolerance
+       stopped the sine bench and was not kept. The held step stays (G3).
      - Every converter bench prints its CPU time, time points and Newton
        iterations, the zero deck too, and the README's CPU table gives the
        clean-clone CI run's wall and CPU time. The budgets that are still
@@ -365,7 +367,10 @@ extracted.
      - low
      - make sim draws and extracts the DAC half when the extraction is
        missing, runs the sine bench on it and prints which DAC it ran.
-     - make sim CORNER=ss TEMP=105 VDD=1.08 from a fresh clone (see G15).
+     - make sim CORNER=ss TEMP=105 VDD=1.08 from a fresh clone of commit
+       a175e3a drew and extracted the DAC half, said "DAC halves extracted",
+       and gave 9.906 bits on transistors (930 s of CPU time for the whole
+       command).
    * - G8
      - The datasheet called the offset-mode row "model against
        transistors", and the netlist called the bridge "0.3 LSB smaller".
@@ -425,4 +430,5 @@ extracted.
        TMP that names no folder.
      - tests/test_temperature_variable.py builds the sequencer and the model
        with TEMP=105 in the environment, and make sim CORNER=ss TEMP=105
-       VDD=1.08 from a fresh clone.
+       VDD=1.08 from a fresh clone of commit a175e3a printed its codes, the
+       model's codes and an ENOB of 9.906 bits, and exited with 0 (see G7).

@@ -14,7 +14,7 @@ clk, rst_n, tm[1:0], ctrim[4:0], btrim[2:0] -- sar_logic -- smp, lrst, shrt, ccl
 
 ## Results
 
-The DAC halves are drawn (see below) and every converter bench simulates their extraction. The figures below come from the clean-clone CI run on commit fe78b6e (the settling row from its sign-off of dac_half, the others from that of the converter). Each figure says whether it comes from the model, the schematic or the extracted DAC, and [the datasheet](doc/datasheet.md) holds every row at every corner.
+The DAC halves are drawn (see below) and every converter bench simulates their extraction. The figures below come from the clean-clone CI run on commit fe78b6e, and the run on commit 1d1eef7 gave the same figures (the settling row from its sign-off of dac_half, the others from that of the converter). Each figure says whether it comes from the model, the schematic or the extracted DAC, and [the datasheet](doc/datasheet.md) holds every row at every corner.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ The wiring of the top plate and the LSB node still couples slightly unevenly to 
 
 The input switches run from a rail that the switch_supply block holds at 1.14 times Vrefp, so the switch logic sees at most 1.27 V between any two terminals at every crossing of the ranges (see the crossing table). At a 1.08 V supply the rail sits about 30 mV below VDD. At ff_hot the shunt carries most of the 10 kohm feed current, which is why the power there rose from 101 to 120 uW.
 
-At the 22 crossings of the specification's process, supply and temperature ranges (`make crossings`, outside CI, on commit 11ebe09, extracted DAC), the sine bench gives 9.14 to 9.70 bits and VCM within 1.3 to 6.6 mV of its mean at 21 of them. At ss, 1.32 V, -40 C it stops with "timestep too small"; its deck with a 100 ps largest step, run by hand, gives 9.21 bits, and the crossing stands in `signoff/pending`. The block decks meet their budgets at every crossing; the table is in the Crossings document under doc/. The bridge was drawn 0.35 fF smaller and the benches' comparator clock moved from 0.3 to 0.7 ns after the clock edge since those runs, and the crossings were not run again.
+At the 22 crossings of the specification's process, supply and temperature ranges (`make crossings`, outside CI, on commit 11ebe09, extracted DAC), the sine bench gives 9.14 to 9.70 bits and VCM within 1.3 to 6.6 mV of its mean at 21 of them. At ss, 1.32 V, -40 C it stopped with "timestep too small"; its deck with a 100 ps largest step, run by hand, gave 9.21 bits. The same circuit as now ran that crossing to the end at the bench's own settings on commit b2c6a5e (9.43 bits, in the design review's finding G3), and so did a signoff sim run on commit a175e3a, whose DAC switches were drawn in 4 um fingers (9.32 bits, VCM within 3.88 mV of its mean). The cause of the stop is not mended (see the held time step in the design notes), so it may come back. The block decks meet their budgets at every crossing; the table is in the Crossings document under doc/. The bridge was drawn 0.35 fF smaller and the benches' comparator clock moved from 0.3 to 0.7 ns after the clock edge since those runs, and the crossings were not run again.
 
 The trim search on 20 mismatch seeds, with the schematic DAC, in `make trim-sweep` runs recorded with commit 55a312f (before the switch supply, the longer VCM sink, the held time step and the later comparator clock; not rerun since), gives an offset after trim of at most 0.97 mV at ss and at most 1.22 mV at ff, both at 1.2 V and 27 C, where the tester trims (`make trim-sweep`, against 1.95 mV).
 
@@ -64,7 +64,7 @@ The reference switches sit in n-wells on Vrefp, so the supplies can come up in e
 
 `make layout` draws the P-side `dac_half` with `layout/dac_half.tcl` in Magic from the kit's generators, runs signoff's DRC, LVS and extraction on `signoff/dac_half.toml`, checks LU.b and the wide-metal spacing rules with `sartools/layout_rules.py`, and prints the extracted capacitances against their budgets. The MSB units sit in common centroid around a central group that holds the bridge, the LSB array with its dummy and the bridge trim, inside a ring of dummy units. The spare MSB site is a dummy unit on vss. The switches and their drivers stand in a row below.
 
-The figures below come from `make layout` and the sign-off of dac_half in the clean-clone CI run on commit fe78b6e, on the extracted layout.
+The figures below come from `make layout` and the sign-off of dac_half in the clean-clone CI runs on commits fe78b6e and 1d1eef7, on the extracted layout.
 
 | Extracted figure | Value | Budget |
 |---|---|---|
@@ -85,6 +85,8 @@ To convert the sine of the specification on transistors at any process, temperat
 ```
 make sim CORNER=ss TEMP=105 VDD=1.08
 ```
+
+It runs the whole converter on transistors with the extracted DAC half in both halves, as every row does, and draws and extracts the half first when `build/extracted/dac_half.spice` is missing. It prints which DAC it ran, the 32 codes, the model's codes of the same record and the ENOB. From a fresh clone of commit a175e3a it took 930 s of CPU time and gave 9.906 bits.
 
 To run the tests and the whole sign-off as CI does:
 
@@ -184,18 +186,22 @@ The flow bench takes the sequencer through the PDK's stock OpenROAD flow at 65 M
 
 ## CPU time
 
-Each figure is the CPU time of one run on one thread, from the clean-clone CI run on commit fe78b6e, in which eight runs shared the eight cores.
+The clean-clone `.ci/run` on commit 1d1eef7, with an empty HOME on an 8-core machine, gave SIGNOFF PASS for both configurations in 71.5 minutes of wall time and 374.7 minutes of CPU time in all (22,367 s of user and 112 s of system time, from `/usr/bin/time` around the whole run; `.ci/run` prints the same from its shell). Two reference sine runs of the design notes shared the machine for the whole of that run. The bar is 60 minutes of wall time and 400 minutes of CPU time, and the plan's goal 30 minutes and about 200: the CPU bar is met, the wall-time bar and both goals are not, and each miss stands in `signoff/pending`.
 
-| Bench | CPU time a run | Runs in CI |
-|---|---|---|
-| sine, extracted DAC, transistor run | 1774 to 1928 s | 4 corners and 4 seeds |
-| sine, block runs and the model that follow it | 147 to 268 s | the same |
-| trim, largest step 100 ps | 588 to 636 s | 20 seeds at tt |
-| bridge, largest step 100 ps | 1367 s | tt |
-| model | 169 to 279 s | 4 corners, and 4 more under the planted bridge fault |
-| flow | 153 s | one |
-| logic | 0.2 s | one, and one more under the planted logic fault |
-| zero, largest step 100 ps | not printed by the deck | 4 corners |
-| vcm, sequencing, dac_settling, bootstrap_switch, switch_supply | 30 to 200 s each | 4 corners each |
+Each figure below is the CPU time of one run on one thread in that run, as the bench prints it (ngspice's analysis time for the converter decks), or the run's time from its folder for the block decks.
 
-The sine, trim, bridge and model benches miss the CPU budgets of the plan (6 minutes, 2.5 minutes, 6 minutes and 3 minutes), and each miss stands in `signoff/pending`. The CI run gave SIGNOFF PASS for both configurations and took 105 minutes of wall time on the eight cores, against the plan's 30 minutes, which stands in `signoff/pending` as well. signoff queues the runs in the order of the rows, so the eight sine runs fill the cores for the first half hour and the trim seeds follow. After that run the bridge row was moved to the head of the project's own rows, so that its 23-minute search starts as soon as the trim seeds leave a core free; that order has not been through CI.
+| Bench | CPU time a run | Time points, Newton iterations a run | Runs in CI | Bar (goal) a run |
+|---|---|---|---|---|
+| sine, extracted DAC, transistor run | 972 to 1043 s | 86,707 to 91,404; 285,290 to 309,151 | 4 corners and 4 seeds | 900 s (6 min) |
+| sine, block runs and the model that follow it | 78 to 113 s | | the same | |
+| trim, largest step 100 ps | 376 to 412 s | about 40,500; about 106,700 | 20 seeds at tt | 300 s (2.5 min) |
+| zero, largest step 100 ps | 452 to 500 s | 34,622 to 37,330; 97,395 to 103,978 | 4 corners | 4 min (2 min) |
+| bridge, largest step 100 ps | 841 s | 84,801; 240,029 | tt | 600 s (6 min) |
+| model | 108 to 180 s | | 4 corners, and 4 more under the planted bridge fault | 240 s (3 min) |
+| block decks: vcm, sequencing, bootstrap_switch, switch_supply and the comparator's | 25 to 149 s, 39 minutes in all | | 4 corners each (the decision at ss_cold) | 20 min in all (15 min) |
+| flow | 130 s | | one | |
+| faults | 313 s of wall time for the three | | three | |
+
+What sets the cost: the converter benches spend it in the transistor models, at each Newton iteration of each time point (86% of the sine bench's time is the matrix load, and about 45% of its iterations fall in the comparator's decisions). The sine runs take 40% of the CPU time of the whole run and the 20 trim seeds 35%. The trim, zero and bridge decks hold their largest step at 100 ps, which costs the trim search about a third of its time, because the converter stopped with "timestep too small" at ngspice's own step and three ways of tying the input switch's well did not remove that (finding G3).
+
+What was done: every converter bench, the zero deck too, prints its CPU time, time points and iterations. The DAC switches drawn in 4 um fingers cut the sine bench's CPU time by about 13% but moved the model agreement over its row at three runs, and a truncation tolerance of 3 for the sequencer cut its iterations by about a quarter but stopped the sine bench at tt; neither was kept (design notes, simulation cost). The bridge search is the first of the project's rows, so it starts as soon as the locked rows leave a core; in this run it still ran alone for its last minutes, and the three faults ran last. A clean-clone run of commit b2c6a5e, with the same benches and circuit, took 130 minutes and 831 CPU minutes on another 8-core machine, where a sine run took 2311 to 2527 s for the same iterations: the figures here are lower because this machine is faster, not because the benches cost less, and a machine of that speed would still miss both bars.
