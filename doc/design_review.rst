@@ -368,8 +368,8 @@ extracted.
      - make sim draws and extracts the DAC half when the extraction is
        missing, runs the sine bench on it and prints which DAC it ran.
      - make sim CORNER=ss TEMP=105 VDD=1.08 from a fresh clone of commit
-       a175e3a drew and extracted the DAC half, said "DAC halves extracted",
-       and gave 9.906 bits on transistors (930 s of CPU time for the whole
+       1d1eef7 drew and extracted the DAC half, said "DAC halves extracted",
+       and gave 9.637 bits on transistors (1209 s of CPU time for the whole
        command).
    * - G8
      - The datasheet called the offset-mode row "model against
@@ -430,5 +430,5 @@ extracted.
        TMP that names no folder.
      - tests/test_temperature_variable.py builds the sequencer and the model
        with TEMP=105 in the environment, and make sim CORNER=ss TEMP=105
-       VDD=1.08 from a fresh clone of commit a175e3a printed its codes, the
-       model's codes and an ENOB of 9.906 bits, and exited with 0 (see G7).
+       VDD=1.08 from a fresh clone of commit 1d1eef7 printed its codes, the
+       model's codes and an ENOB of 9.637 bits, and exited with 0 (see G7).

@@ -86,7 +86,7 @@ To convert the sine of the specification on transistors at any process, temperat
 make sim CORNER=ss TEMP=105 VDD=1.08
 ```
 
-It runs the whole converter on transistors with the extracted DAC half in both halves, as every row does, and draws and extracts the half first when `build/extracted/dac_half.spice` is missing. It prints which DAC it ran, the 32 codes, the model's codes of the same record and the ENOB. From a fresh clone of commit a175e3a it took 930 s of CPU time and gave 9.906 bits.
+It runs the whole converter on transistors with the extracted DAC half in both halves, as every row does, and draws and extracts the half first when `build/extracted/dac_half.spice` is missing. It prints which DAC it ran, the 32 codes, the model's codes of the same record and the ENOB. From a fresh clone of commit 1d1eef7 it took 1209 s of CPU time, drawing and extraction included, and gave 9.637 bits.
 
 To run the tests and the whole sign-off as CI does:
 
