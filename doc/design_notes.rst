@@ -371,14 +371,20 @@ ngspice's own choice.
 **The bench's own settings against a reference.** The sine bench ran at tt
 and at ss_hot with reltol = 1e-4 and a 10 ps largest step (runs by hand
 through signoff sim with the bench's --reltol, --largest-step and --xtrtol
-options, outside CI), on the circuit with 4 um fingers, and its codes were compared with the bench's own run (reltol = 1e-3,
-ngspice's own step) of the same circuit. At tt one code of 32 differs by 1 LSB
-and none by more, and the ENOB reads 9.546 against 9.605 bits of the
-reference, 0.059 bit apart. At ss_hot one code differs by 1 LSB and none by
-more, 9.906 against 9.901 bits. The reference runs took 5325 and 5184 s of
-CPU time against 882 and 842 s. The one code at tt moves the ENOB by more
-than the 0.05 bit that a new setting may cost; the settings are those that
-the converter decks already had, and none was taken in this work.
+options, outside CI), and its codes were compared with the bench's own runs
+(reltol = 1e-3, ngspice's own step) of the same circuit. On the circuit of
+commit 1d1eef7, against its clean-clone CI run, all 32 codes at tt are the
+same (9.605 bits both), and at ss_hot 4 codes differ by 1 LSB and none by
+more, with 9.637 bits against 9.566 bits of the reference, 0.071 bit apart.
+The reference runs took 6506 and 6315 s of CPU time. At ss_hot the bench's
+own settings thus read 0.071 bit high, over the 0.05 bit that a setting may
+cost, and the model agreement there against the reference would read 0.185
+bit instead of 0.256; the miss stands in the pending list. On the circuit
+with 4 um fingers, against its signoff sim runs, one code of 32 differs by
+1 LSB at tt (9.546 against 9.605 bits, 0.059 bit apart) and one at ss_hot
+(9.906 against 9.901 bits); those references took 5325 and 5184 s. The
+settings are those that the converter decks already had, and no new setting
+was taken in this work.
 
 **The held time step stays (G3).** The zero, trim and bridge decks hold the
 largest step at 100 ps because the converter stopped with "timestep too
