@@ -308,6 +308,13 @@ Metal1 bar.
 1.8 um from the LSB straps caused it. The straps now form a tree and the
 shields sit 3 to 4.7 um further out.
 
+**A planted fault stopped applying after a comment changed.** The patch of
+the bridge fault carried the bridge comment of spice/dac_half.spice as its
+context, so once that comment was corrected (finding G8) the patch no longer
+applied, which would have voided the fault's run in CI. The patch was made
+again from the current sources, and a test now checks that every planted
+patch applies and opens by saying that it is a deliberate test bug.
+
 **The sine runs of a loaded CI run hit a wall-clock limit.** With the extracted
 DAC a sine run takes about 21 CPU minutes, and with eight runs and other
 simulations on eight cores the deck's own 30-minute limit on ngspice stopped

@@ -188,7 +188,7 @@ The flow bench takes the sequencer through the PDK's stock OpenROAD flow at 65 M
 
 The clean-clone `.ci/run` on commit 1d1eef7, with an empty HOME on an 8-core machine, gave SIGNOFF PASS for both configurations in 71.5 minutes of wall time and 374.7 minutes of CPU time in all (22,367 s of user and 112 s of system time, from `/usr/bin/time` around the whole run; `.ci/run` prints the same from its shell). Two reference sine runs of the design notes shared the machine for the whole of that run. The bar is 60 minutes of wall time and 400 minutes of CPU time, and the plan's goal 30 minutes and about 200: the CPU bar is met, the wall-time bar and both goals are not, and each miss stands in `signoff/pending`.
 
-Each figure below is the CPU time of one run on one thread in that run, as the bench prints it (ngspice's analysis time for the converter decks), or the run's time from its folder for the block decks.
+Each figure below is the CPU time of one run on one thread in that run, as the bench prints it: for the sine bench the CPU time of its ngspice process, for the trim and bridge benches that of the bench's own process, in which ngspice runs, for the zero deck ngspice's analysis time, and for the model bench its ngspice and Icarus runs. For the block decks it is the run's time from its folder, which is about its CPU time on one thread.
 
 | Bench | CPU time a run | Time points, Newton iterations a run | Runs in CI | Bar (goal) a run |
 |---|---|---|---|---|
