@@ -8,7 +8,7 @@ its severity, the fix and the test or run that covers it. A review of the first
 circuit added F1 to F9, a review of the plan change P1 to P5, a review of
 the input switches' shunt supply W1 to W3, a review of the built
 specification G1 to G8, a review of the next plan G9 to G13, and runs of the
-built circuit outside the project's own cases G14 and G15. A finding whose
+built circuit outside the project's own cases G14 to G16. A finding whose
 fix belongs to later work names that work and stands in the pending list
 until it is done. The figures
 come from signoff sim and make runs of this work, each marked schematic or
@@ -432,3 +432,9 @@ extracted.
        with TEMP=105 in the environment, and make sim CORNER=ss TEMP=105
        VDD=1.08 from a fresh clone of commit 1d1eef7 printed its codes, the
        model's codes and an ENOB of 9.637 bits, and exited with 0 (see G7).
+   * - G16
+     - The datasheet claimed ±1.0 V full scale and no power-down order,
+       though VDD falling under a held Vrefp overstresses the input switch.
+     - medium
+     - The datasheet states the full scale and the power-down order.
+     - Documents only, no bench.

@@ -56,7 +56,7 @@ Every unit capacitor of `dac_half` gets its own mismatch draw. A seeded run of t
 
 Hold rst_n low for at least 1 us after VDD and Vrefp are within their ranges. In reset the sequencer keeps smp low, so the input switches hold while their supply settles. With a 1.32 V supply that rail overshoots its set point by up to 0.12 V for about 200 ns after the ramp, and a sampling edge in that time would put up to 1.35 V across a switch device (switch_supply deck, schematic, and the review's runs in the design review table, W1).
 
-The reference switches sit in n-wells on Vrefp, so the supplies can come up in either order. With Vrefp up and VDD at 0 V the macro draws only the dividers' 4.6 to 5.7 uA from Vrefp, and at most 26 uA at the edge (sequencing deck, schematic, four corners, in the clean-clone CI runs on commits 97b0629 and fe78b6e). With VDD up and Vrefp still at 0 V, the switch supply takes its rail down to about 0.55 V and draws about 80 uA until Vrefp comes up (review run W2, schematic, on the first set point of 1.2 V).
+The reference switches sit in n-wells on Vrefp, so the supplies can come up in either order. Take Vrefp and the inputs down with VDD or before it. If VDD falls while Vrefp or an input stays up after the converter has run, a device of the input switch sees more than 1.32 V. With Vrefp up and VDD at 0 V the macro draws only the dividers' 4.6 to 5.7 uA from Vrefp, and at most 26 uA at the edge (sequencing deck, schematic, four corners, in the clean-clone CI runs on commits 97b0629 and fe78b6e). With VDD up and Vrefp still at 0 V, the switch supply takes its rail down to about 0.55 V and draws about 80 uA until Vrefp comes up (review run W2, schematic, on the first set point of 1.2 V).
 
 ## Layout
 

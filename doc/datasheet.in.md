@@ -1,6 +1,6 @@
 # arobridgesar datasheet
 
-arobridgesar is a 10-bit, 5 MS/s differential SAR ADC hard macro on IHP SG13G2 for the IF path of an FMCW radar receiver channel. The input is sampled on the top plates of a bridge-capacitor DAC through bootstrapped switches, and the bottom plates switch between Vrefp, VCM and ground, so 9 switched capacitors per side resolve 10 bits. A 65 MHz clock runs 13 cycles per conversion. Full scale is ±1.0 V differential with Vrefp = 1.0 V, so one LSB is 1.95 mV.
+arobridgesar is a 10-bit, 5 MS/s differential SAR ADC hard macro on IHP SG13G2 for the IF path of an FMCW radar receiver channel. The input is sampled on the top plates of a bridge-capacitor DAC through bootstrapped switches, and the bottom plates switch between Vrefp, VCM and ground, so 9 switched capacitors per side resolve 10 bits. A 65 MHz clock runs 13 cycles per conversion. With Vrefp = 1.0 V the full scale is somewhat below ±1.0 V differential, because the top plates' parasitic capacitance does not switch. Inputs beyond it read 0 or 1023. The rows give their LSB as the specification's 1.95 mV (2 V over 1024 codes).
 
 The figures in this datasheet come from @RUN@. Each figure says whether it comes from the model, the schematic or the extracted DAC. In the converter benches both DAC halves are the extraction of the drawn layout and the other analog blocks are schematic. The model takes its DAC weights from that extraction.
 
@@ -8,7 +8,7 @@ The figures in this datasheet come from @RUN@. Each figure says whether it comes
 
 | Pin | Direction | Description |
 |---|---|---|
-| vinp, vinn | analog in | Differential input, 0.5 V common mode, ±0.5 V on each pin at full scale |
+| vinp, vinn | analog in | Differential input, 0.5 V common mode, each pin swinging half the differential full scale |
 | vrefp | analog in | Reference, 1.0 V, also feeds the VCM divider and the input switches' supply |
 | ibias | analog in | Bias current of the VCM buffer, 2 uA into the pin |
 | vdd, vss | supply | Analog and logic supply, 1.08 to 1.32 V |
@@ -53,7 +53,7 @@ One trim step of the comparator is two of its trim units, about 0.5 LSB at tt. O
 
 ## Power-up
 
-Hold rst_n low for at least 1 us after vdd and vrefp are within their ranges. The supplies can come up in either order. With vrefp up and vdd at 0 V the macro draws at most 26 uA from vrefp (sequencing deck, schematic). In reset the sequencer keeps the input switches open and every bottom plate at VCM.
+Hold rst_n low for at least 1 us after vdd and vrefp are within their ranges. The supplies can come up in either order. Take vrefp and the inputs down with vdd or before it. If vdd falls while vrefp or an input stays up after the converter has run, a device of the input switch sees more than 1.32 V. With vrefp up and vdd at 0 V the macro draws at most 26 uA from vrefp (sequencing deck, schematic). In reset the sequencer keeps the input switches open and every bottom plate at VCM.
 
 ## Performance
 
