@@ -1,6 +1,6 @@
 # arobridgesar datasheet
 
-arobridgesar is a 10-bit, 5 MS/s differential SAR ADC hard macro on IHP SG13G2 for the IF path of an FMCW radar receiver channel. The input is sampled on the top plates of a bridge-capacitor DAC through bootstrapped switches, and the bottom plates switch between Vrefp, VCM and ground, so 9 switched capacitors per side resolve 10 bits. A 65 MHz clock runs 13 cycles per conversion. With Vrefp = 1.0 V the full scale is somewhat below ±1.0 V differential, because the top plates' parasitic capacitance does not switch. Inputs beyond it read 0 or 1023. The rows give their LSB as the specification's 1.95 mV (2 V over 1024 codes).
+arobridgesar is a 10-bit, 5 MS/s differential SAR ADC hard macro on IHP SG13G2 for the IF path of an FMCW radar receiver channel. The input is sampled on the top plates of a bridge-capacitor DAC through bootstrapped switches, and the bottom plates switch between Vrefp, VCM and ground, so 9 switched capacitors per side resolve 10 bits. A 65 MHz clock runs 13 cycles per conversion. With Vrefp = 1.0 V the full scale is ±0.93 V differential at tt and ±0.93 to ±0.94 V at the other corners. That is 1.0 V times the sum of the nine switched weights of the extracted DAC over the ideal 511 LSB (476.8 LSB at tt, printed by the model bench in the clean-clone CI run on commit 00aaf23). It is below ±1.0 V because the top plates' parasitic capacitance does not switch, and inputs beyond it read 0 or 1023. The rows give their LSB as the specification's 1.95 mV (2 V over 1024 codes).
 
 The figures in this datasheet come from @RUN@. Each figure says whether it comes from the model, the schematic or the extracted DAC. In the converter benches both DAC halves are the extraction of the drawn layout and the other analog blocks are schematic. The model takes its DAC weights from that extraction.
 
