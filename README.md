@@ -186,22 +186,22 @@ The flow bench takes the sequencer through the PDK's stock OpenROAD flow at 65 M
 
 ## CPU time
 
-The clean-clone `.ci/run` on commit 1d1eef7, with an empty HOME on an 8-core machine, gave SIGNOFF PASS for both configurations in 71.5 minutes of wall time and 374.7 minutes of CPU time in all (22,367 s of user and 112 s of system time, from `/usr/bin/time` around the whole run; `.ci/run` prints the same from its shell). Two reference sine runs of the design notes shared the machine for the whole of that run. The bar is 60 minutes of wall time and 400 minutes of CPU time, and the plan's goal 30 minutes and about 200: the CPU bar is met, the wall-time bar and both goals are not, and each miss stands in `signoff/pending`.
+The clean-clone `.ci/run` on commit 00aaf23, with an empty HOME on an idle 8-core machine, gave SIGNOFF PASS for both configurations in 42.8 minutes of wall time and 270.4 minutes of CPU time in all (16,181 s of user and 43 s of system time, from `/usr/bin/time` around the whole run; `.ci/run` prints the same from its shell). The bar is 60 minutes of wall time and 400 minutes of CPU time, and the plan's goal 30 minutes and about 200. Both bars are met on this machine and neither goal is. Machines differ: the same circuit took 71.5 minutes and 374.7 CPU minutes in the clean-clone run on commit 1d1eef7 on a slower machine (two reference sine runs shared it), and the landing CI run of commit dd9fc89 took 65.9 minutes. Each miss stands in `signoff/pending`.
 
-Each figure below is the CPU time of one run on one thread in that run, as the bench prints it: for the sine bench the CPU time of its ngspice process, for the trim and bridge benches that of the bench's own process, in which ngspice runs, for the zero deck ngspice's analysis time, and for the model bench its ngspice and Icarus runs. For the block decks it is the run's time from its folder, which is about its CPU time on one thread.
+Each figure below is the CPU time of one run on one thread in the run on commit 00aaf23, as the bench prints it: for the sine bench the CPU time of its ngspice process, for the trim and bridge benches that of the bench's own process, in which ngspice runs, for the zero deck ngspice's analysis time, and for the model bench its ngspice and Icarus runs. For the block decks it is the time between the first and last file written in the run's folder, which is about its CPU time on one thread.
 
 | Bench | CPU time a run | Time points, Newton iterations a run | Runs in CI | Bar (goal) a run |
 |---|---|---|---|---|
-| sine, extracted DAC, transistor run | 972 to 1043 s | 86,707 to 91,404; 285,290 to 309,151 | 4 corners and 4 seeds | 900 s (6 min) |
-| sine, block runs and the model that follow it | 78 to 113 s | | the same | |
-| trim, largest step 100 ps | 376 to 412 s | about 40,500; about 106,700 | 20 seeds at tt | 300 s (2.5 min) |
-| zero, largest step 100 ps | 452 to 500 s | 34,622 to 37,330; 97,395 to 103,978 | 4 corners | 4 min (2 min) |
-| bridge, largest step 100 ps | 841 s | 84,801; 240,029 | tt | 600 s (6 min) |
-| model | 108 to 180 s | | 4 corners, and 4 more under the planted bridge fault | 240 s (3 min) |
-| block decks: vcm, sequencing, bootstrap_switch, switch_supply and the comparator's | 25 to 149 s, 39 minutes in all | | 4 corners each (the decision at ss_cold) | 20 min in all (15 min) |
-| flow | 130 s | | one | |
-| faults | 313 s of wall time for the three | | three | |
+| sine, extracted DAC, transistor run | 702 to 761 s | 86,707 to 91,998; 285,290 to 309,151 | 4 corners and 4 seeds | 900 s (6 min) |
+| sine, block runs and the model that follow it | 54 to 80 s | | the same | |
+| trim, largest step 100 ps | 269 to 292 s | 40,442 to 40,668; 106,390 to 107,642 | 20 seeds at tt | 300 s (2.5 min) |
+| zero, largest step 100 ps | 260 to 279 s | 34,622 to 37,330; 97,395 to 103,978 | 4 corners | 4 min (2 min) |
+| bridge, largest step 100 ps | 579 s | 84,801; 240,029 | tt | 600 s (6 min) |
+| model | 78 to 136 s | | 4 corners, and 4 more under the planted bridge fault | 240 s (3 min) |
+| block decks: vcm, sequencing, bootstrap_switch, switch_supply and the comparator's | 18 to 96 s, about 23 minutes in all | | 4 corners each (the decision at ss_cold) | 20 min in all (15 min) |
+| flow | 88 s | | one | |
+| faults | 228 s of wall time for the three | | three | |
 
-What sets the cost: the converter benches spend it in the transistor models, at each Newton iteration of each time point (86% of the sine bench's time is the matrix load, and about 45% of its iterations fall in the comparator's decisions). The sine runs take 40% of the CPU time of the whole run and the 20 trim seeds 35%. The trim, zero and bridge decks hold their largest step at 100 ps, which costs the trim search about a third of its time, because the converter stopped with "timestep too small" at ngspice's own step and three ways of tying the input switch's well did not remove that (finding G3).
+What sets the cost: the converter benches spend it in the transistor models, at each Newton iteration of each time point (86% of the sine bench's time is the matrix load, and about 45% of its iterations fall in the comparator's decisions). In the run on commit 00aaf23 the sine runs take 40% of the CPU time of the whole run and the 20 trim seeds 34%. The trim, zero and bridge decks hold their largest step at 100 ps, which costs the trim search about a third of its time, because the converter stopped with "timestep too small" at ngspice's own step and three ways of tying the input switch's well did not remove that (finding G3).
 
-What was done: every converter bench, the zero deck too, prints its CPU time, time points and iterations. The DAC switches drawn in 4 um fingers cut the sine bench's CPU time by about 13% but moved the model agreement over its row at three runs, and a truncation tolerance of 3 for the sequencer cut its iterations by about a quarter but stopped the sine bench at tt; neither was kept (design notes, simulation cost). The bridge search is the first of the project's rows, so it starts as soon as the locked rows leave a core; in this run it still ran alone for its last minutes, and the three faults ran last. A clean-clone run of commit b2c6a5e, with the same benches and circuit, took 130 minutes and 831 CPU minutes on another 8-core machine, where a sine run took 2311 to 2527 s for the same iterations: the figures here are lower because this machine is faster, not because the benches cost less, and a machine of that speed would still miss both bars.
+What was done: every converter bench, the zero deck too, prints its CPU time, time points and iterations. The DAC switches drawn in 4 um fingers cut the sine bench's CPU time by about 13% but moved the model agreement over its row at three runs, and a truncation tolerance of 3 for the sequencer cut its iterations by about a quarter but stopped the sine bench at tt; neither was kept (design notes, simulation cost). The bridge search is the first of the project's rows, so it starts as soon as the locked rows leave a core; in the run on commit 1d1eef7 it still ran alone for its last minutes, and the three faults ran last. A clean-clone run of commit b2c6a5e, with the same benches and circuit, took 130 minutes and 831 CPU minutes on another 8-core machine, where a sine run took 2311 to 2527 s for the same iterations: the figures above are lower because that machine is faster, not because the benches cost less, and a machine of that speed would still miss both bars.
