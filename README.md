@@ -186,7 +186,7 @@ The flow bench takes the sequencer through the PDK's stock OpenROAD flow at 65 M
 
 ## CPU time
 
-The clean-clone `.ci/run` on commit 00aaf23, with an empty HOME on an idle 8-core machine, gave SIGNOFF PASS for both configurations in 42.8 minutes of wall time and 270.4 minutes of CPU time in all (16,181 s of user and 43 s of system time, from `/usr/bin/time` around the whole run; `.ci/run` prints the same from its shell). The bar is 60 minutes of wall time and 400 minutes of CPU time, and the plan's goal 30 minutes and about 200. Both bars are met on this machine and neither goal is. Machines differ: the same circuit took 71.5 minutes and 374.7 CPU minutes in the clean-clone run on commit 1d1eef7 on a slower machine (two reference sine runs shared it), and the landing CI run of commit dd9fc89 took 65.9 minutes. Each miss stands in `signoff/pending`.
+The clean-clone `.ci/run` on commit 00aaf23, with an empty HOME on an idle 8-core machine, gave SIGNOFF PASS for both configurations in 42.8 minutes of wall time and 270.4 minutes of CPU time in all (16,181 s of user and 43 s of system time, from `/usr/bin/time` around the whole run; `.ci/run` prints the same from its shell). The bar is 60 minutes of wall time and 400 minutes of CPU time, and the plan's goal 30 minutes and about 200. Both bars are met on this machine and neither goal is. Machines differ: the same circuit took 71.5 minutes and 374.7 CPU minutes in the clean-clone run on commit 1d1eef7 on a slower machine (two reference sine runs shared it), and the landing CI run of commit dd9fc89 took 65.9 minutes. The clean-clone run on commit 39a5f61, on the same machine and with the same figures, took 49.0 minutes and 317.7 CPU minutes, and its sine runs took 905 to 962 s and its trim seeds 315 to 342 s, so the sine and trim benches meet their bars in one run and miss them in the other. Each miss stands in `signoff/pending`.
 
 Each figure below is the CPU time of one run on one thread in the run on commit 00aaf23, as the bench prints it: for the sine bench the CPU time of its ngspice process, for the trim and bridge benches that of the bench's own process, in which ngspice runs, for the zero deck ngspice's analysis time, and for the model bench its ngspice and Icarus runs. For the block decks it is the time between the first and last file written in the run's folder, which is about its CPU time on one thread.
 
